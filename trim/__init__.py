@@ -1,0 +1,1 @@
+"""Durac trim procedure (test floor and benches share it)."""
