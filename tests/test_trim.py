@@ -173,7 +173,7 @@ def test_level_factor_two_caught():
         p.level_code(mirror(9.8e-6, error=-0.5))
 
 
-def test_level_garbled_first_reading_issue_case():
+def test_level_garbled_first_reading_second_review_case():
     # True output at LEVEL=128 is 10.0 uA but the tester returns 8.0 uA: the gain law predicts
     # 192, whose readings (12.46..12.54 uA) are far from the prediction: refused.
     def read(code):

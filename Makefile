@@ -1,0 +1,44 @@
+# Durac: netlists, the main job (demo) and the tests (check).
+# Tools on PATH: xschem, ngspice 45 (with libngspice), signoff; the IHP SG13G2 kit under $PDK_ROOT.
+CELLS := durac_ota durac_miller durac_cores durac_startup durac_cascode_bias \
+         durac_slope_mirror durac_level_mirror durac_test_sense
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+
+.PHONY: netlists demo check test signoff pending clean
+
+netlists: $(NETLISTS)
+
+# xschem needs a ~/.xschem; each cell in its own call so a failure names its cell
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
+
+# The main job: netlists, then the trim bench at tt (codes and figures).
+demo: netlists
+	signoff sim signoff/durac.toml trim --corner tt --samples 0
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/durac.toml
+
+pending:
+	@echo "== signoff/pending: open items =="
+	@cat signoff/pending
+
+# The README's test command: the tests, every configuration in signoff/ run whole, then the
+# open items (printed whatever the verdict; the exit status is the verdicts').
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+check: netlists
+	$(PYTHON) -m pytest -q tests
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run $$c || status=1; done; \
+	  echo "== signoff/pending: open items =="; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,155 @@
+"""Short tests of the bench measurements: known answers, a factor of 2 or a swapped sign caught,
+unequal values in both orders, and missing or garbled inputs refused."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import measure as m  # noqa: E402
+
+
+# --- settling --------------------------------------------------------------------------------
+def exp_settle(tau):
+    t = np.linspace(0, 100e-6, 20001)
+    y = np.where(t < 10e-6, 0.0, 10e-6 * (1 - np.exp(-(t - 10e-6) / tau)))
+    return t, y
+
+
+def test_settle_known_answer():
+    # first order: within 1 % after tau ln(100) = 4.605 tau
+    t, y = exp_settle(4e-6)
+    assert m.settle_time(t, y, 10e-6) == pytest.approx(4e-6 * math.log(100), rel=0.01)
+
+
+def test_settle_factor_two():
+    t, y = exp_settle(8e-6)
+    assert m.settle_time(t, y, 10e-6) == pytest.approx(8e-6 * math.log(100), rel=0.01)
+
+
+def test_settle_late_excursion_counts():
+    t, y = exp_settle(2e-6)
+    y = y.copy()
+    y[(t > 50e-6) & (t < 51e-6)] *= 1.05          # a glitch at 50 us: the last exit is after it
+    assert m.settle_time(t, y, 10e-6) == pytest.approx(41e-6, abs=0.1e-6)
+
+
+def test_settle_refuses_bad_input():
+    t, y = exp_settle(2e-6)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t[:-1], y, 10e-6)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t, np.zeros_like(y), 10e-6)          # a dead output never reads as settled
+    with pytest.raises(m.MeasureError):
+        m.settle_time([], [], 0)
+    y2 = y.copy()
+    y2[5] = float("nan")
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t, y2, 10e-6)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t, y, 200e-6)
+
+
+# --- deviation over temperature ---------------------------------------------------------------
+GRID = np.arange(-40, 106, 5.0)
+GRID = np.union1d(GRID, [27.0, 105.0])
+
+
+def test_tc_known_answer_and_sign():
+    # a parabola, 1 % low at 105 C and 0.74 % low at -40 C against 27 C
+    vals = 10e-6 * (1 - 0.01 * ((GRID - 27) / 78) ** 2)
+    assert m.tc_deviation_pct(GRID, vals) == pytest.approx(1.0, rel=0.01)
+    up = 10e-6 * (1 + 0.02 * ((GRID - 27) / 78) ** 2)
+    assert m.tc_deviation_pct(GRID, up) == pytest.approx(2.0, rel=0.01)   # sign does not hide it
+
+
+def test_tc_largest_at_either_end():
+    lin = 10e-6 * (1 + 1e-4 * (GRID - 27))          # -0.67 % at -40, +0.78 % at 105
+    assert m.tc_deviation_pct(GRID, lin) == pytest.approx(0.78, abs=0.005)
+    assert m.tc_deviation_pct(GRID, 10e-6 * (1 - 1e-4 * (GRID - 27))) == pytest.approx(0.78, abs=0.005)
+    # the same readings given in reverse order
+    assert m.tc_deviation_pct(GRID[::-1], lin[::-1]) == pytest.approx(0.78, abs=0.005)
+
+
+def test_tc_refuses_short_grid():
+    vals = np.full_like(GRID, 10e-6)
+    with pytest.raises(m.MeasureError, match="lacks"):
+        m.tc_deviation_pct(GRID[GRID < 100], vals[GRID < 100])       # no 105 C
+    coarse = np.array([-40.0, 27.0, 105.0])
+    with pytest.raises(m.MeasureError, match="step"):
+        m.tc_deviation_pct(coarse, np.full(3, 10e-6))
+    with pytest.raises(m.MeasureError):
+        m.tc_deviation_pct(GRID, vals[:-1])
+    with pytest.raises(m.MeasureError):
+        m.tc_deviation_pct(GRID, ["x"] * GRID.size)
+
+
+# --- line and ripple -----------------------------------------------------------------------------
+def test_line_known_answer_both_orders():
+    v = [3.0, 3.3, 3.6]
+    assert m.line_pct(v, [9.98e-6, 10e-6, 10.03e-6], 3.3) == pytest.approx(0.5, abs=1e-6)
+    assert m.line_pct(v[::-1], [10.03e-6, 10e-6, 9.98e-6], 3.3) == pytest.approx(0.5, abs=1e-6)
+    with pytest.raises(m.MeasureError):
+        m.line_pct([3.0, 3.6], [1e-6, 1e-6], 3.3)
+
+
+def test_ripple_known_answer():
+    assert m.ripple_pct_per_v(0.2e-6 + 0.1e-6j, 10e-6) == pytest.approx(100 * math.hypot(0.2, 0.1) / 10)
+    assert m.ripple_pct_per_v(0.4e-6, 10e-6) == pytest.approx(4.0)
+    assert m.ripple_pct_per_v(0.4e-6, 10e-6, v_ac=2.0) == pytest.approx(2.0)
+    with pytest.raises(m.MeasureError):
+        m.ripple_pct_per_v(float("nan"), 10e-6)
+    with pytest.raises(m.MeasureError):
+        m.ripple_pct_per_v(0.1e-6, 0.0)
+
+
+# --- loop margins ---------------------------------------------------------------------------
+F = np.logspace(0, 9, 901)
+
+
+def two_pole(a0, p1, p2):
+    s = 1j * F
+    return a0 / ((1 + s / p1) * (1 + s / p2))
+
+
+def test_margins_two_pole_known_answer():
+    # A0 1e4, p1 10 Hz, p2 1 MHz: crossover ~ 100 kHz * 0.995, phase margin ~ 84.3 deg
+    r = m.loop_margins(F, two_pole(1e4, 10.0, 1e6))
+    wc = r["ugf_hz"]
+    exact = 180 - math.degrees(math.atan(wc / 10) + math.atan(wc / 1e6))
+    assert r["pm_deg"] == pytest.approx(exact, abs=0.5)
+    assert r["ugf_hz"] == pytest.approx(99.5e3, rel=0.02)
+    assert r["dc_sign"] == 1 and r["dc_gain_db"] == pytest.approx(80, abs=0.1)
+    assert math.isinf(r["gm_db"])
+
+
+def test_margins_lower_pm_when_p2_comes_in():
+    r = m.loop_margins(F, two_pole(1e4, 10.0, 1e5))
+    assert 45 < r["pm_deg"] < 55            # p2 at the crossover gives ~52 deg
+
+
+def test_margins_gain_margin_three_poles():
+    s = 1j * F
+    t = 100 / ((1 + s / 1e3) * (1 + s / 1e5) * (1 + s / 1e5))
+    r = m.loop_margins(F, t)
+    # phase -180 deg at 1e5 (atan(100) + 2 x 45 deg = 179.4 deg, close): |T| = 100 / 100 / 2
+    assert r["gm_db"] == pytest.approx(6.0, abs=0.3)
+    # ten times the gain: the loop is unstable, the margin negative
+    r10 = m.loop_margins(F, 10 * t)
+    assert r10["gm_db"] == pytest.approx(-14.0, abs=0.3) and r10["pm_deg"] < 0
+
+
+def test_margins_swapped_sign_read_as_positive_feedback():
+    r = m.loop_margins(F, -two_pole(1e4, 10.0, 1e6))
+    assert r["dc_sign"] == -1 and r["pm_deg"] < 55
+
+
+def test_margins_no_crossing_fails():
+    with pytest.raises(m.MeasureError, match="no unity"):
+        m.loop_margins(F, two_pole(0.5, 10.0, 1e6))
+    with pytest.raises(m.MeasureError):
+        m.loop_margins(F[:-1], two_pole(1e4, 10.0, 1e6))
+    with pytest.raises(m.MeasureError):
+        m.loop_margins([], [])
