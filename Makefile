@@ -6,7 +6,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlists demo check test signoff pending clean
+.PHONY: netlists demo check test signoff pending clean deps
+
+# Python packages the benches and the procedure import, pinned (the same as .ci/run)
+deps: build/.deps
+build/.deps:
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -19,10 +26,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 # The main job: netlists, then the trim bench at tt (codes and figures).
-demo: netlists
+demo: deps netlists
 	signoff sim signoff/durac.toml trim --corner tt --samples 0
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
@@ -35,7 +42,7 @@ pending:
 # The README's test command: the tests, every configuration in signoff/ run whole, then the
 # open items (printed whatever the verdict; the exit status is the verdicts').
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-check: netlists
+check: deps netlists
 	$(PYTHON) -m pytest -q tests
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run $$c || status=1; done; \
 	  echo "== signoff/pending: open items =="; cat signoff/pending; exit $$status

@@ -44,7 +44,7 @@ def pins_lines():
     return lines
 
 
-def top_deck(title, header, netlist, vdd, source=None):
+def top_deck(title, header, netlist, vdd, source=None, extra=()):
     """durac_top in its bench; source replaces the supply line (the start-up ramp)."""
     parents = [os.path.join(ROOT, "netlist", f) for f in ("durac_gen.sp", "durac_top.sp")]
     for p in parents:
@@ -61,7 +61,7 @@ def top_deck(title, header, netlist, vdd, source=None):
         "* tester on ITEST: 1.0 V through 1 kOhm; VTEST reads the current into the tester",
         "RTEST ITEST NTEST 1k",
         "VTEST NTEST 0 dc 1.0",
-    ] + pins_lines() + [".end"]
+    ] + pins_lines() + list(extra) + [".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -74,10 +74,33 @@ def set_code(ng, pins_values):
         ng.cmd(f"alter rl_{pin.lower()} = {R_OFF if value else R_ON}")
 
 
+def set_pin_fraction(ng, pin, frac):
+    """A code pin part-way between VSS (0) and VDD (1), by the two resistors; used to carry an
+    operating point through a code change (0 and 1 are the fixture's own values)."""
+    if pin not in CODE_PINS or not 0 <= frac <= 1:
+        raise ValueError(f"bad code pin {pin}={frac}")
+    if frac <= 0:
+        rh, rl = R_OFF, R_ON
+    elif frac >= 1:
+        rh, rl = R_ON, R_OFF
+    elif frac <= 0.5:
+        rh, rl = f"{1e3 * (1 - frac) / frac:.6g}", R_ON
+    else:
+        rh, rl = R_ON, f"{1e3 * frac / (1 - frac):.6g}"
+    ng.cmd(f"alter rh_{pin.lower()} = {rh}")
+    ng.cmd(f"alter rl_{pin.lower()} = {rl}")
+
+
 def bits(prefix, n, code):
     if not 0 <= code < 2 ** n:
         raise ValueError(f"{prefix} code {code} out of range")
     return {f"{prefix}{i}": (code >> i) & 1 for i in range(n)}
+
+
+TEST_MODES = {"off": {"TEST_EN": 0, "TEST_SEL1": 0, "TEST_SEL0": 0},
+              "ptat": {"TEST_EN": 1, "TEST_SEL1": 0, "TEST_SEL0": 0},
+              "ctat": {"TEST_EN": 1, "TEST_SEL1": 0, "TEST_SEL0": 1},
+              "out": {"TEST_EN": 1, "TEST_SEL1": 1, "TEST_SEL0": 0}}
 
 
 def set_codes(ng, slope=None, level=None, test=None):

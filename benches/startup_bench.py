@@ -25,12 +25,39 @@ import fixture  # noqa: E402
 import measure  # noqa: E402
 from spice import NgSpice, SpiceError  # noqa: E402
 from trim import procedure  # noqa: E402
-from trim_bench import VDD_NOM, Bench, trim_codes  # noqa: E402
+from trim_bench import T_RAMP, VDD_NOM, Bench, trim_codes  # noqa: E402
 
-T_RAMP = 10e-6
 T_STOP = 100e-6
 T_MEAN = 10e-6
 DEAD = 0.05
+
+
+def power_up(ng, label):
+    """The transient from zero at the present codes and temperature; prints LABEL figures."""
+    ng.cmd("save time v(vdd) i(vload) i(vdd)")
+    ng.analysis(f"tran 1n {T_STOP} 0 20n", "tran")
+    t = ng.vec("time")
+    n = t.size
+    iout = ng.vec("i(vload)", n)
+    idd = -ng.vec("i(vdd)", n)
+    # from zero: the supply at 0 V and the output off (the tester's 1.0 V on ITEST still drives
+    # the pin's junctions, so IDD is not zero at t = 0)
+    if abs(ng.vec("v(vdd)", n)[0]) > 1e-9 or abs(iout[0]) > DEAD * procedure.TARGET_A:
+        raise SystemExit(f"the transient did not start from zero: VDD {ng.vec('v(vdd)', n)[0]:.3g} V, "
+                         f"IOUT {iout[0]:.3g} A at t = 0")
+    if t[-1] < T_STOP * 0.999:
+        raise SystemExit(f"the transient stopped at {t[-1]:.3g} s")
+    end = iout[-1]
+    err = (end / procedure.TARGET_A - 1) * 100
+    print(f"{label}iout_end_err_pct = {err:.6g}", flush=True)
+    if abs(err) > DEAD * 100:
+        raise SystemExit(f"IOUT ends at {end * 1e6:.4f} uA, not within 5 % of 10 uA: the reference did not start")
+    settle = measure.settle_time(t, iout, T_RAMP, 0.01)
+    last = t >= t[-1] - T_MEAN
+    # mean over time (the points are not evenly spaced)
+    idd_mean = np.trapezoid(idd[last] - iout[last], t[last]) / (t[last][-1] - t[last][0])
+    print(f"{label}settle_us = {settle * 1e6:.6g}", flush=True)
+    print(f"{label}idd_ua = {idd_mean * 1e6:.6g}", flush=True)
 
 
 def run():
@@ -38,42 +65,26 @@ def run():
     header, netlist = fixture.signoff_files()
     vdd_corner, t_corner = fixture.corner()
     work = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    deck = os.path.join(work, "startup_top.cir")
-    # dc value for the trim's operating points, the ramp for the transient
-    source = f"VDD VDD 0 dc {VDD_NOM} pwl(0 0 {T_RAMP} {vdd_corner})"
-    with open(deck, "w") as f:
-        f.write(fixture.top_deck("Durac start-up bench: durac_top in its fixture", header, netlist,
-                                 VDD_NOM, source=source))
     ng = NgSpice(os.path.join(work, "ngspice_startup.log"))
+    # first the untrimmed macro (slope 64, level 128): printed for the datasheet, judged by nothing
+    deck = os.path.join(work, "startup_untrimmed.cir")
+    with open(deck, "w") as f:
+        f.write(fixture.top_deck("Durac start-up bench, untrimmed", header, netlist, VDD_NOM,
+                                 source=f"VDD VDD 0 dc {VDD_NOM} pwl(0 0 {T_RAMP} {vdd_corner})"))
     ng.cmd(f"source {deck}")
-    b = Bench(ng, vdd_corner, t_corner)
-    b.vdd = VDD_NOM
-    slope, level, _ = trim_codes(ng, b)
-    fixture.set_codes(ng, slope=slope.code, level=level.code, test="off")
+    fixture.set_codes(ng, slope=64, level=128, test="off")
+    ng.cmd(f"option temp={t_corner}")
+    power_up(ng, "untrimmed_")
+    ng.cmd("remcirc")
+    # then the procedure's codes, and the transient again
+    b = Bench(ng, work, header, netlist, vdd_corner)
+    b.start()
+    slope, level, _ = trim_codes(b)
+    b.codes(slope=slope.code, level=level.code, test="off")
     b.set_temp(t_corner)
-    ng.cmd("save time i(vload) i(vdd)")
-    ng.analysis(f"tran 1n {T_STOP} 0 20n", "tran")
-    t = ng.vec("time")
-    n = t.size
-    iout = ng.vec("i(vload)", n)
-    idd = -ng.vec("i(vdd)", n)
-    if abs(iout[0]) > 0.01 * procedure.TARGET_A or abs(idd[0]) > 1e-6:
-        raise SystemExit(f"the transient did not start from zero: IOUT {iout[0]:.3g} A, IDD {idd[0]:.3g} A at t = 0")
-    if t[-1] < T_STOP * 0.999:
-        raise SystemExit(f"the transient stopped at {t[-1]:.3g} s")
-    end = iout[-1]
-    err = (end / procedure.TARGET_A - 1) * 100
     print(f"slope_code = {slope.code}")
     print(f"level_code = {level.code}")
-    print(f"iout_end_err_pct = {err:.6g}")
-    if abs(err) > DEAD * 100:
-        raise SystemExit(f"IOUT ends at {end * 1e6:.4f} uA, not within 5 % of 10 uA: the reference did not start")
-    settle = measure.settle_time(t, iout, T_RAMP, 0.01)
-    last = t >= t[-1] - T_MEAN
-    # mean over time (the points are not evenly spaced)
-    idd_mean = np.trapezoid(idd[last] - iout[last], t[last]) / (t[last][-1] - t[last][0])
-    print(f"settle_us = {settle * 1e6:.6g}")
-    print(f"idd_ua = {idd_mean * 1e6:.6g}")
+    power_up(ng, "")
     print(f"# start-up bench time {time.time() - t0:.1f} s")
     ng.close()
 

@@ -24,6 +24,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 
+import dcwalk  # noqa: E402
 import fixture  # noqa: E402
 import measure  # noqa: E402
 from spice import NgSpice, SpiceError  # noqa: E402
@@ -34,6 +35,7 @@ T_GRID = np.arange(-40.0, 105.0 + 0.1, 5.0)
 T_GRID = np.union1d(T_GRID, [27.0])
 VDD_NOM = 3.3
 VDD_LINE = (3.0, 3.15, 3.3, 3.45, 3.6)
+T_RAMP = 10e-6
 UNTRIMMED = (64, 128)            # slope and level codes before trim (share 1, gain 1/2 + 1/2)
 RIPPLE_CAPS = {                  # wire loads whose 1 MHz ripple share is printed (R4)
     "cw_isum": "xtop.xslope.cw_isum",
@@ -43,26 +45,55 @@ RIPPLE_CAPS = {                  # wire loads whose 1 MHz ripple share is printe
 
 
 class Bench:
-    def __init__(self, ng, vdd_corner, t_corner):
+    """The macro in its fixture, moved from condition to condition by continuation."""
+
+    def __init__(self, ng, work, header, netlist, vdd_ramp):
         self.ng = ng
-        self.vdd_corner = vdd_corner
-        self.t_corner = t_corner
-        self.temp = None
-        self.vdd = None
+        def deck(ramp_to):
+            source = f"VDD VDD 0 dc {VDD_NOM} ac 1 pwl(0 0 {T_RAMP} {ramp_to})"
+            return lambda extra: fixture.top_deck("Durac bench: durac_top in its fixture", header, netlist,
+                                                  VDD_NOM, source=source, extra=extra)
+        # the power-up ramps to 3.3 V, where the operating points start; the loaded deck's ramp
+        # (the start-up bench's transient) goes to vdd_ramp
+        self.walk = dcwalk.Walker(ng, deck(vdd_ramp), work, deck_pass1=deck(VDD_NOM))
+        self.walk.set_code = fixture.set_code
+        self.walk.set_fraction = fixture.set_pin_fraction
+
+    def start(self):
+        t = time.time()
+        self.walk.codes = dict(fixture.bits("SLOPE", fixture.SLOPE_BITS, UNTRIMMED[0]),
+                               **fixture.bits("LEVEL", fixture.LEVEL_BITS, UNTRIMMED[1]),
+                               **fixture.TEST_MODES["off"])
+        values = self.walk.power_up()
+        self.walk.vdd = VDD_NOM
+        self.walk.load(values)
+        self.walk.solve()
+        print(f"# powered up and loaded in {time.time() - t:.1f} s")
 
     def set_temp(self, t):
-        if t != self.temp:
-            self.ng.cmd(f"option temp={t}")
-            self.temp = t
+        self.walk.temp_to(t)
 
     def set_vdd(self, v):
-        if v != self.vdd:
-            self.ng.cmd(f"alter vdd dc={v}")
-            self.vdd = v
+        self.walk.vdd_to(v)
 
-    def op_read(self, what):
-        """One operating point; returns the current into the tester (ITEST) or the load (IOUT)."""
-        self.ng.op()
+    def codes(self, slope=None, level=None, test=None):
+        values = {}
+        if slope is not None:
+            values.update(fixture.bits("SLOPE", fixture.SLOPE_BITS, slope))
+        if level is not None:
+            values.update(fixture.bits("LEVEL", fixture.LEVEL_BITS, level))
+        if test is not None:
+            values.update(fixture.TEST_MODES[test])
+        # code changes are made at 27 C, where they converge from the last solution
+        t = self.walk.temp
+        if any(self.walk.codes.get(k) != v for k, v in values.items()) and t != 27.0:
+            self.walk.temp_to(27.0)
+        self.walk.codes_to(values)
+        if t != self.walk.temp:
+            self.walk.temp_to(t)
+
+    def read(self, what):
+        """A current of the last operating point."""
         if what == "itest":
             # VTEST sits between the 1 kOhm and ground: current flows from ITEST into it
             return float(self.ng.vec("i(vtest)", 1)[0])
@@ -72,18 +103,27 @@ class Bench:
             return float(-self.ng.vec("i(vdd)", 1)[0])
         raise ValueError(what)
 
+    def op_read(self, what):
+        """A fresh operating point at the present state, then the current."""
+        self.walk.solve()
+        return self.read(what)
 
-def trim_codes(ng, b):
+
+def trim_codes(b):
     """The procedure's three steps on ITEST readings, at 3.3 V; returns (slope, level, readings)."""
     b.set_vdd(VDD_NOM)
-    # step 1: I_PTAT and I_CTAT on ITEST at the three trim temperatures
+    # step 1: I_PTAT and I_CTAT on ITEST at the three trim temperatures (one mode at a time,
+    # walked over temperature)
+    found = {}
+    for mode in ("ptat", "ctat"):
+        b.codes(test=mode)
+        for t in (27.0, -40.0, 105.0):
+            b.set_temp(t)
+            found[(mode, t)] = b.op_read("itest")
+        b.set_temp(27.0)
     rows = []
     for t in T_TRIM:
-        b.set_temp(t)
-        fixture.set_codes(ng, test="ptat")
-        ip = b.op_read("itest")
-        fixture.set_codes(ng, test="ctat")
-        ic = b.op_read("itest")
+        ip, ic = found[("ptat", t)], found[("ctat", t)]
         rows.append((t, ip, ic))
         print(f"# reading T={t:g} C: I_PTAT={ip * 1e6:.5f} uA, I_CTAT={ic * 1e6:.5f} uA")
     ip27 = [r[1] for r in rows if r[0] == 27.0][0]
@@ -100,11 +140,11 @@ def trim_codes(ng, b):
 
     # step 3: the level code from the output array on ITEST at 27 C
     b.set_temp(27.0)
-    fixture.set_codes(ng, slope=slope.code, test="out")
+    b.codes(slope=slope.code, test="out")
     itest_at = {}
 
     def read_output(code):
-        fixture.set_codes(ng, level=code)
+        b.codes(level=code)
         itest_at[code] = b.op_read("itest")
         return itest_at[code]
     level = procedure.level_code(read_output)
@@ -112,36 +152,47 @@ def trim_codes(ng, b):
     return slope, level, itest_at
 
 
+def untrimmed(b):
+    """The untrimmed macro (slope 64, level 128) over temperature and supply, before the trim:
+    printed for the datasheet's untrimmed spread beside the trimmed one."""
+    i27 = b.read("iout")
+    values = {27.0: i27}
+    for t in sorted((t for t in T_GRID if t < 27.0), reverse=True):
+        b.set_temp(float(t))
+        values[float(t)] = b.read("iout")
+    b.set_temp(27.0)
+    for t in sorted(t for t in T_GRID if t > 27.0):
+        b.set_temp(float(t))
+        values[float(t)] = b.read("iout")
+    temps = sorted(values)
+    print(f"untrimmed_tc_dev_pct = {measure.tc_deviation_pct(temps, [values[t] for t in temps]):.6g}", flush=True)
+    b.set_temp(27.0)
+
+
 def run():
     t0 = time.time()
     header, netlist = fixture.signoff_files()
     vdd_corner, t_corner = fixture.corner()
     work = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    deck = os.path.join(work, "trim_top.cir")
-    with open(deck, "w") as f:
-        f.write(fixture.top_deck("Durac trim bench: durac_top in its fixture", header, netlist, VDD_NOM))
     ng = NgSpice(os.path.join(work, "ngspice_trim.log"))
-    ng.cmd(f"source {deck}")
-    b = Bench(ng, vdd_corner, t_corner)
-    b.set_vdd(VDD_NOM)
-    fixture.set_codes(ng, slope=UNTRIMMED[0], level=UNTRIMMED[1], test="off")
-
+    b = Bench(ng, work, header, netlist, VDD_NOM)
+    b.start()
     out = {}
-    # untrimmed output, 27 C
-    b.set_temp(27.0)
-    out["untrimmed_err_pct"] = (b.op_read("iout") / procedure.TARGET_A - 1) * 100
+    # untrimmed output, 27 C, at the codes it powered up with (slope 64, level 128)
+    print(f"untrimmed_err_pct = {(b.read('iout') / procedure.TARGET_A - 1) * 100:.6g}", flush=True)
+    untrimmed(b)
 
-    slope, level, itest_at = trim_codes(ng, b)
+    slope, level, itest_at = trim_codes(b)
 
-    # trimmed, test off: the load-diode current
-    fixture.set_codes(ng, slope=slope.code, level=level.code, test="off")
-    iout = b.op_read("iout")
-    # R9: re-apply the codes and re-read exactly
-    fixture.set_codes(ng, slope=slope.code, level=level.code, test="off")
+    # trimmed, test off: the load-diode current at 27 C, 3.3 V
+    b.codes(slope=slope.code, level=level.code, test="off")
+    iout = b.read("iout")
+    idd = b.read("idd")
+    # R9: re-apply the codes and re-read
+    b.codes(slope=slope.code, level=level.code, test="off")
     again = b.op_read("iout")
-    if again != iout:
+    if abs(again / iout - 1) > 1e-6:
         raise SystemExit(f"re-applied codes read {again!r} against {iout!r}: the circuit did not hold its state")
-    idd = b.op_read("idd")
     out["iout_err_pct"] = (iout / procedure.TARGET_A - 1) * 100
     out["itest_vs_load_pct"] = (itest_at[level.code] / iout - 1) * 100
     out["slope_code"] = slope.code
@@ -149,38 +200,49 @@ def run():
     out["iout_27c_ua"] = iout * 1e6
     out["idd_op_ua"] = (idd - iout) * 1e6
 
-    # over temperature at 3.3 V
-    values = []
-    for t in T_GRID:
+    # over temperature at 3.3 V: walked down to -40 C, then up to 105 C
+    values = {27.0: iout}
+    for t in sorted((t for t in T_GRID if t < 27.0), reverse=True):
         b.set_temp(float(t))
-        values.append(b.op_read("iout"))
-    out["tc_dev_pct"] = measure.tc_deviation_pct(T_GRID, values)
-    i_cold, i_hot = values[0], values[-1]
-    out["tc_cold_pct"] = (i_cold / iout - 1) * 100
-    out["tc_hot_pct"] = (i_hot / iout - 1) * 100
+        values[float(t)] = b.read("iout")
+    b.set_temp(27.0)
+    for t in sorted(t for t in T_GRID if t > 27.0):
+        b.set_temp(float(t))
+        values[float(t)] = b.read("iout")
+    temps = sorted(values)
+    out["tc_dev_pct"] = measure.tc_deviation_pct(temps, [values[t] for t in temps])
+    out["tc_cold_pct"] = (values[-40.0] / iout - 1) * 100
+    out["tc_hot_pct"] = (values[105.0] / iout - 1) * 100
 
     # line at the corner's temperature
     b.set_temp(t_corner)
-    line = []
-    for v in VDD_LINE:
-        b.set_vdd(v)
-        line.append(b.op_read("iout"))
-    out["line_pct"] = measure.line_pct(VDD_LINE, line, VDD_NOM)
+    line = {}
+    for v in sorted(VDD_LINE, reverse=True):
+        if v <= VDD_NOM:
+            b.set_vdd(v)
+            line[v] = b.read("iout")
+    b.set_vdd(VDD_NOM)
+    for v in sorted(VDD_LINE):
+        if v > VDD_NOM:
+            b.set_vdd(v)
+            line[v] = b.read("iout")
+    vs = sorted(line)
+    out["line_pct"] = measure.line_pct(vs, [line[v] for v in vs], VDD_NOM)
 
     # ripple at the corner's supply and temperature: ac 1 V on VDD
     b.set_vdd(vdd_corner)
-    b.set_temp(t_corner)
-    i_dc = b.op_read("iout")
+    i_dc = b.read("iout")
+    b.walk._renode()
     total = ac_ripple(ng)
+    out["psr_1mhz_pct_per_v"] = measure.ripple_pct_per_v(total[0], i_dc)
+    out["psr_20mhz_pct_per_v"] = measure.ripple_pct_per_v(total[1], i_dc)
     # gate lines against VDD at 1 MHz (design review R3: each within 0.4 mV per V)
     ng.analysis("ac lin 1 1meg 1meg", "ac")
     vdd_ac = ng.vec("v(vdd)", 1)[0]
-    for line in ("pgp", "pgc"):
-        out[f"ripple_vsg_{line}_mv_per_v"] = abs(ng.vec(f"v(xtop.{line})", 1)[0] - vdd_ac) * 1e3
-    out["psr_1mhz_pct_per_v"] = measure.ripple_pct_per_v(total[0], i_dc)
-    out["psr_20mhz_pct_per_v"] = measure.ripple_pct_per_v(total[1], i_dc)
-    # contributions at 1 MHz: each wire load's share by removing it (R4), the rest is the
-    # gate lines and the devices' own capacitance
+    for name in ("pgp", "pgc"):
+        out[f"ripple_vsg_{name}_mv_per_v"] = abs(ng.vec(f"v(xtop.{name})", 1)[0] - vdd_ac) * 1e3
+    # contributions at 1 MHz: each wire load's share by removing it (R4); the rest is the gate
+    # lines and the devices' own capacitance
     rest = total[0]
     shares = {}
     for name, path in RIPPLE_CAPS.items():

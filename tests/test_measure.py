@@ -153,3 +153,28 @@ def test_margins_no_crossing_fails():
         m.loop_margins(F[:-1], two_pole(1e4, 10.0, 1e6))
     with pytest.raises(m.MeasureError):
         m.loop_margins([], [])
+
+
+# --- loop bench post-processing ---------------------------------------------------------------
+import loop_post  # noqa: E402
+
+
+def write_loop(path, f, t):
+    np.savetxt(path, np.column_stack([f, t.real, f, t.imag]))
+
+
+def test_loop_post_known_answer(tmp_path, capsys):
+    write_loop(tmp_path / "loop_ptat.txt", F, two_pole(1e4, 10.0, 1e6))
+    write_loop(tmp_path / "loop_ctat.txt", F, two_pole(1e4, 10.0, 1e5))
+    loop_post.main(str(tmp_path))
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(out["pm_ptat_deg"]) > 80 and 45 < float(out["pm_ctat_deg"]) < 55
+    assert out["dc_sign_ptat"] == "1"
+
+
+def test_loop_post_missing_or_garbled(tmp_path):
+    with pytest.raises(m.MeasureError, match="missing"):
+        loop_post.main(str(tmp_path))
+    (tmp_path / "loop_ptat.txt").write_text("1 2 3\nx y z\n")
+    with pytest.raises(m.MeasureError):
+        loop_post.read_return_ratio(str(tmp_path / "loop_ptat.txt"))

@@ -14,55 +14,55 @@ C {opin.sym} -300 200 0 0 {name=p6 lab=VA}
 C {opin.sym} -300 240 0 0 {name=p7 lab=VB}
 C {opin.sym} -300 280 0 0 {name=p8 lab=VD}
 C {opin.sym} -300 320 0 0 {name=p9 lab=VR}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1[63:0] w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 w=64u l=4u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l12 lab=PGP}
-C {lab_pin.sym} 20 30 0 1 {name=l13 lab=n1[63:0]}
+C {lab_pin.sym} 20 30 0 1 {name=l13 lab=n1}
 C {lab_pin.sym} 20 0 0 1 {name=l14 lab=VDD}
-T {M1: I_P into Q1; 64 separate units W1 L4: unit cell of every copy, current sigma about 0.8 % a unit} 60 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=M1C[63:0] w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l17 lab=n1[63:0]}
+T {M1: I_P into Q1; 64 fingers of the unit W1 L4 (w=64u ng=64): the unit cell of every copy; the kit draws its mismatch with 1/sqrt(w l), as 64 averaged units} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=M1C w=64u l=1u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=l17 lab=n1}
 C {lab_pin.sym} -20 100 0 0 {name=l18 lab=VCP}
 C {lab_pin.sym} 20 130 0 1 {name=l19 lab=VA}
 C {lab_pin.sym} 20 100 0 1 {name=l20 lab=VDD}
-T {cascode W1 L1 on VCP, as in the copies (R5): same unit Vsd as every copy} 60 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=M2[63:0] w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode, 64 fingers W1 L1 on VCP, as in the copies (R5): same unit Vsd} 60 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 0 0 0 {name=M2 w=64u l=4u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 480 0 0 0 {name=l24 lab=PGP}
-C {lab_pin.sym} 520 30 0 1 {name=l25 lab=n2[63:0]}
+C {lab_pin.sym} 520 30 0 1 {name=l25 lab=n2}
 C {lab_pin.sym} 520 0 0 1 {name=l26 lab=VDD}
-T {M2: I_P into R_PTAT + Q2; 64 separate units W1 L4: unit cell of every copy, current sigma about 0.8 % a unit} 560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=M2C[63:0] w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 70 0 1 {name=l29 lab=n2[63:0]}
+T {M2: I_P into R_PTAT + Q2; 64 fingers of the unit W1 L4 (w=64u ng=64): the unit cell of every copy; the kit draws its mismatch with 1/sqrt(w l), as 64 averaged units} 560 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=M2C w=64u l=1u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 70 0 1 {name=l29 lab=n2}
 C {lab_pin.sym} 480 100 0 0 {name=l30 lab=VCP}
 C {lab_pin.sym} 520 130 0 1 {name=l31 lab=VB}
 C {lab_pin.sym} 520 100 0 1 {name=l32 lab=VDD}
-T {cascode W1 L1 on VCP, as in the copies (R5): same unit Vsd as every copy} 560 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=M3[63:0] w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode, 64 fingers W1 L1 on VCP, as in the copies (R5): same unit Vsd} 560 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=M3 w=64u l=4u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l36 lab=PGP}
-C {lab_pin.sym} 1020 30 0 1 {name=l37 lab=n3[63:0]}
+C {lab_pin.sym} 1020 30 0 1 {name=l37 lab=n3}
 C {lab_pin.sym} 1020 0 0 1 {name=l38 lab=VDD}
-T {M3: PTAT copy biases Q3 (R12); 64 separate units W1 L4: unit cell of every copy, current sigma about 0.8 % a unit} 1060 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 100 0 0 {name=M3C[63:0] w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 1 {name=l41 lab=n3[63:0]}
+T {M3: PTAT copy biases Q3 (R12); 64 fingers of the unit W1 L4 (w=64u ng=64): the unit cell of every copy; the kit draws its mismatch with 1/sqrt(w l), as 64 averaged units} 1060 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 100 0 0 {name=M3C w=64u l=1u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 70 0 1 {name=l41 lab=n3}
 C {lab_pin.sym} 980 100 0 0 {name=l42 lab=VCP}
 C {lab_pin.sym} 1020 130 0 1 {name=l43 lab=VD}
 C {lab_pin.sym} 1020 100 0 1 {name=l44 lab=VDD}
-T {cascode W1 L1 on VCP, as in the copies (R5): same unit Vsd as every copy} 1060 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M4[63:0] w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode, 64 fingers W1 L1 on VCP, as in the copies (R5): same unit Vsd} 1060 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=M4 w=64u l=4u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l48 lab=PGC}
-C {lab_pin.sym} 1520 30 0 1 {name=l49 lab=n4[63:0]}
+C {lab_pin.sym} 1520 30 0 1 {name=l49 lab=n4}
 C {lab_pin.sym} 1520 0 0 1 {name=l50 lab=VDD}
-T {M4: I_C into R_CTAT; 64 separate units W1 L4: unit cell of every copy, current sigma about 0.8 % a unit} 1560 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 100 0 0 {name=M4C[63:0] w=1u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 70 0 1 {name=l53 lab=n4[63:0]}
+T {M4: I_C into R_CTAT; 64 fingers of the unit W1 L4 (w=64u ng=64): the unit cell of every copy; the kit draws its mismatch with 1/sqrt(w l), as 64 averaged units} 1560 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 100 0 0 {name=M4C w=64u l=1u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 70 0 1 {name=l53 lab=n4}
 C {lab_pin.sym} 1480 100 0 0 {name=l54 lab=VCP}
 C {lab_pin.sym} 1520 130 0 1 {name=l55 lab=VR}
 C {lab_pin.sym} 1520 100 0 1 {name=l56 lab=VDD}
-T {cascode W1 L1 on VCP, as in the copies (R5): same unit Vsd as every copy} 1560 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+T {cascode, 64 fingers W1 L1 on VCP, as in the copies (R5): same unit Vsd} 1560 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 20 270 0 1 {name=l59 lab=VA}
 C {lab_pin.sym} -20 300 0 0 {name=l60 lab=VA}
 C {lab_pin.sym} 20 330 0 1 {name=l61 lab=VSS}
@@ -78,13 +78,13 @@ C {lab_pin.sym} 620 330 0 0 {name=l70 lab=rp_2}
 C {sg13g2_pr/rppd.sym} 740 300 0 0 {name=RP3 w=1u l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 740 270 0 0 {name=l72 lab=rp_2}
 C {lab_pin.sym} 740 330 0 0 {name=l73 lab=VQ2}
-C {sg13g2_pr/npn13G2.sym} 500 500 0 0 {name=Q2[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 500 500 0 0 {name=Q2[7:0] model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 520 470 0 1 {name=l75 lab=VQ2}
 C {lab_pin.sym} 480 500 0 0 {name=l76 lab=VQ2}
 C {lab_pin.sym} 520 530 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 520 500 0 1 {name=l78 lab=VSS}
 T {Q2: 8 separate npn13G2 units (ratio 8, each with its own IS draw)} 560 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1000 300 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1000 300 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} 1020 270 0 1 {name=l81 lab=VD}
 C {lab_pin.sym} 980 300 0 0 {name=l82 lab=VD}
 C {lab_pin.sym} 1020 330 0 1 {name=l83 lab=VSS}

@@ -96,12 +96,12 @@ C {lab_pin.sym} 580 500 0 0 {name=l88 lab=KP}
 C {lab_pin.sym} 620 530 0 1 {name=l89 lab=XP}
 C {lab_pin.sym} 620 500 0 1 {name=l90 lab=VSS}
 T {injection switch on PGP: off once running (gate at VSS)} 660 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 650 0 0 {name=MLP w=8u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 650 0 0 {name=MLP w=8u l=1u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 620 0 1 {name=l93 lab=XP}
 C {lab_pin.sym} 580 650 0 0 {name=l94 lab=NB}
 C {lab_pin.sym} 620 680 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 620 650 0 1 {name=l96 lab=VSS}
-T {injection limit W8 L1: about 2 uA from the reference} 660 630 0 0 0.2 0.2 {}
+T {injection limit 16 x W8 L1: about 30 uA from the reference, more than a starved OTA output stage sources, so no starved DC state remains} 660 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 500 0 0 {name=MSC w=1u l=4u ng=1 m=6 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 880 500 0 0 {name=l100 lab=PGC}
@@ -131,12 +131,12 @@ C {lab_pin.sym} 1480 500 0 0 {name=l123 lab=KC}
 C {lab_pin.sym} 1520 530 0 1 {name=l124 lab=XC}
 C {lab_pin.sym} 1520 500 0 1 {name=l125 lab=VSS}
 T {injection switch on PGC: off once running (gate at VSS)} 1560 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 650 0 0 {name=MLC w=8u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 650 0 0 {name=MLC w=8u l=1u ng=1 m=16 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 620 0 1 {name=l128 lab=XC}
 C {lab_pin.sym} 1480 650 0 0 {name=l129 lab=NB}
 C {lab_pin.sym} 1520 680 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 1520 650 0 1 {name=l131 lab=VSS}
-T {injection limit W8 L1: about 2 uA from the reference} 1560 630 0 0 0.2 0.2 {}
+T {injection limit 16 x W8 L1: about 30 uA from the reference, more than a starved OTA output stage sources, so no starved DC state remains} 1560 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MKVP w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l134 lab=VCP}
 C {lab_pin.sym} -20 1000 0 0 {name=l135 lab=KP}

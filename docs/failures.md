@@ -25,7 +25,32 @@ and the fix or the state it is left in. Figures name the run that made them.
 5. **Newton operating point fails** (gmin and source stepping) and ngspice falls back to a
    transient operating point, whose snapshot leaves 6.5 nA flowing in the CTAT Miller cap: VR-VD
    reads 5 mV, which is not the OTA's offset (29 uV on its own bench). The benches refuse a
-   transient operating point.
+   transient operating point. ngspice writes "Transient op started" on stderr: a check that reads
+   stdout alone counts the fallback as converged (the benches read both).
+5a. **Starved DC state with the real OTA** (durac_gen, tt, 27 C, op converges to it): lines at VSG
+   0.58 V, VR 0.02 V against VD 0.62 V, start-up active but its 2 uA pull (W8 L1 limiter) loses
+   to the starved OTA's second stage (M6 W40 L0.5 sources microamps whatever its bias). Fix: the
+   limiter 16 x W8 L1 (about 30 uA); a 300 us transient operating point then reaches the live state
+   (VA = VB = VR = VD = 0.703 V, PGP 2.543 V, PGC 2.508 V, generator 35 uA).
+5b. **Newton's basin is narrow.** With the OTAs in both loops, a plain `op` fails from any start
+   outside the OTAs' linear range at most corners and temperatures (the OTA rails internally and
+   Newton does not come back; iterates go NaN at the npn13G2 internal nodes). It fails with the
+   start-up removed, with a fixed OTA bias, with ideal resistors, with 80 dB of OTA gain, and with
+   the options itl1, itl2, gmin, pivrel, reltol 1e-3. A `dc temp` sweep segfaults ngspice with these
+   models. What converges: Newton from nodesets on every node at a nearby solution, with
+   `rshunt=1e10` so that a node between two off devices (a switched unit's cascode source: the OSDI
+   MOS models add no gmin) does not leave the matrix singular ('Pivot not found'). Fix in the
+   benches (benches/dcwalk.py): power up in a transient (from the VDD = 0 operating point), load
+   the circuit with parameterised nodesets on every node, then move in steps (codes at 27 C,
+   temperature at most 10 C a step, supply 0.15 V a step), each step's nodesets the last solution.
+   The design cause (an OTA with no internal node that can go to an off extreme, a VCP that does
+   not depend on PGP) is open.
+5c. **npn13G2 self-heating** stopped the power-up transient of the whole macro at 7.5 us
+   ('timestep too small' at Q3). Fix: selft=0 on the core npn instances (a core npn dissipates
+   about 3 uW: 0.03 K through its 11 kK/W).
+5d. **Fold sinks below the tail**: the OTA's fold sinks carry 3 units against a 4-unit tail, so
+   beyond about 40 mV of input difference the fold node jumps to the tail and the cascode cuts off
+   (dc sweep at -40 C). Open: fold current above the tail current (it did not cure 5b alone).
 
 ## Compensation mirror (durac_slope_mirror, durac_level_mirror, durac_test_sense)
 
@@ -50,4 +75,18 @@ and the fix or the state it is left in. Figures name the run that made them.
 10. **ITEST leaks 1.6 nA with test off** at ff, 3.6 V, 105 C (aim below 1 nA): 128 off test-copy
    cascodes leak about 8.7 pA each through the channel and 4 pA each through the drain junction.
    Longer cascodes (L 2 um) gave 0.94 nA but moved the I_C reading -0.13 % at ss, -40 C; reverted.
-   Open; its share of itest_vs_load_pct at fast_hot is printed by the trim bench.
+   Fix: a series switch (W4 L1) from the copies' common drain to ITEST, off with the test mode:
+   76 pA (mirror bench with stand-in lines, ff, 105 C).
+11. **Level-mirror gain moved with temperature** at ff, 105 C (+0.19 % at ISUM 8 uA, +0.26 % at
+   10 uA against 27 C): the resistor shift of the NMOS input's cascode gate grows with ISUM and
+   cannot track VGS over corners, so the input pair left saturation. Fix: wide-swing input, the
+   pair's gates on ISUM, the cascodes' gates on a bias from a strong-inversion diode fed by 16
+   level units, with a start device (without it that bias loop has a zero-current state): the
+   gain moves at most 0.009 % over -40..105 C (ff), ISUM 8..14 uA (mirror bench, stand-in lines).
+   A fully stacked NMOS diode was rejected: ISUM at 1.8-2.0 V at ss, -40 C, 3.0 V, above the slope
+   mirror's common-gate limit.
+12. **Off LEVEL bits leaked 12.4 nA** (all 255 units off, ff, 105 C) through W2 L0.5 cascodes.
+   Fix: every level cascode W1 L2, the line's shift resistor 72 um: 0.82 nA. Cost: the output
+   cascodes lose saturation (-18 mV) at ISUM 16 uA (slope code 127) at ff, 105 C. Open.
+13. **IOUT 1 MHz ripple 2.08 %/V** on the mirror bench (stand-in lines, tt), above the 2 %/V share
+   of the mirrors. Open, not traced.
