@@ -48,6 +48,8 @@ echo "vb_va_mv = $&vb_va_mv"
 echo "vr_vd_mv = $&vr_vd_mv"
 let iout_ua = 1e6*i(vload)
 echo "iout_ua = $&iout_ua"
+* the operating point for benches/loop_post.py, which refuses a state that is not the live one
+print vb_va_mv vr_vd_mv iout_ua > loop_op.txt
 echo "v_pgp = $&v(pgp)"
 echo "v_pgc = $&v(pgc)"
 

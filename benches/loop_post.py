@@ -27,8 +27,36 @@ def read_return_ratio(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 3]
 
 
+OP_BALANCE_MV = 1.0     # each OTA's inputs within 1 mV: both loops closed and settled (R1)
+OP_IOUT_WINDOW = 0.30   # the output within 30 % of 10 uA at the deck's codes (slope 64, level 128)
+
+
+def check_operating_point(path):
+    """The deck's operating point must be the live one: inputs balanced, output near 10 uA."""
+    if not os.path.isfile(path):
+        raise MeasureError("missing loop_op.txt: the deck's operating point was not written")
+    values = {}
+    for line in open(path):
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip() in ("vb_va_mv", "vr_vd_mv", "iout_ua"):
+            try:
+                values[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                raise MeasureError(f"garbled loop_op.txt line: {line.strip()!r}")
+    if set(values) != {"vb_va_mv", "vr_vd_mv", "iout_ua"}:
+        raise MeasureError(f"loop_op.txt lacks a value: found {sorted(values)}")
+    for key in ("vb_va_mv", "vr_vd_mv"):
+        if abs(values[key]) > OP_BALANCE_MV:
+            raise MeasureError(f"operating point not live or not settled: {key} = {values[key]:.3f} mV "
+                               f"(allowed +-{OP_BALANCE_MV} mV)")
+    if abs(values["iout_ua"] / 10.0 - 1) > OP_IOUT_WINDOW:
+        raise MeasureError(f"operating point not live: IOUT {values['iout_ua']:.4f} uA")
+    return values
+
+
 def main(folder):
     out = {}
+    check_operating_point(os.path.join(folder, "loop_op.txt"))
     for loop in ("ptat", "ctat"):
         f, t = read_return_ratio(os.path.join(folder, f"loop_{loop}.txt"))
         r = loop_margins(f, t)

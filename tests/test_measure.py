@@ -163,7 +163,12 @@ def write_loop(path, f, t):
     np.savetxt(path, np.column_stack([f, t.real, f, t.imag]))
 
 
+def write_op(path, vb_va=0.02, vr_vd=-0.03, iout=10.2):
+    path.write_text(f"vb_va_mv = {vb_va}\nvr_vd_mv = {vr_vd}\niout_ua = {iout}\n")
+
+
 def test_loop_post_known_answer(tmp_path, capsys):
+    write_op(tmp_path / "loop_op.txt")
     write_loop(tmp_path / "loop_ptat.txt", F, two_pole(1e4, 10.0, 1e6))
     write_loop(tmp_path / "loop_ctat.txt", F, two_pole(1e4, 10.0, 1e5))
     loop_post.main(str(tmp_path))
@@ -172,8 +177,25 @@ def test_loop_post_known_answer(tmp_path, capsys):
     assert out["dc_sign_ptat"] == "1"
 
 
+def test_loop_post_refuses_a_dead_or_unsettled_point(tmp_path):
+    write_loop(tmp_path / "loop_ptat.txt", F, two_pole(1e4, 10.0, 1e6))
+    write_loop(tmp_path / "loop_ctat.txt", F, two_pole(1e4, 10.0, 1e5))
+    write_op(tmp_path / "loop_op.txt", vr_vd=-337.3, iout=0.79)      # a dead reference
+    with pytest.raises(m.MeasureError, match="not live"):
+        loop_post.main(str(tmp_path))
+    write_op(tmp_path / "loop_op.txt", vr_vd=5.0)                    # loops still settling
+    with pytest.raises(m.MeasureError, match="not live or not settled"):
+        loop_post.main(str(tmp_path))
+    write_op(tmp_path / "loop_op.txt", vr_vd=-5.0)                   # the other sign
+    with pytest.raises(m.MeasureError, match="not live or not settled"):
+        loop_post.main(str(tmp_path))
+
+
 def test_loop_post_missing_or_garbled(tmp_path):
     with pytest.raises(m.MeasureError, match="missing"):
+        loop_post.main(str(tmp_path))
+    (tmp_path / "loop_op.txt").write_text("vb_va_mv = x\n")
+    with pytest.raises(m.MeasureError, match="garbled"):
         loop_post.main(str(tmp_path))
     (tmp_path / "loop_ptat.txt").write_text("1 2 3\nx y z\n")
     with pytest.raises(m.MeasureError):

@@ -45,6 +45,23 @@ and the fix or the state it is left in. Figures name the run that made them.
    temperature at most 10 C a step, supply 0.15 V a step), each step's nodesets the last solution.
    The design cause (an OTA with no internal node that can go to an off extreme, a VCP that does
    not depend on PGP) is open.
+5e. **Newton fails at a code change** (trim bench, tt, 27 C, whole macro from the continuation of
+   5b): moving LEVEL 128 to 120, the rising pins' voltage stepped from 0 V, Newton stops near
+   0.41-0.45 V on the rising pins even at 13 mV steps, where nothing in the circuit switches; a
+   test-mode change fails alike, and so does a transient from the last solution with every node
+   held by .ic for its initial point ('timestep too small' at 0.1 ns). Temperature steps converge
+   (the untrimmed output was walked from 27 C to -40 C and up to 101 C; the step to 105 C failed
+   at 0.3 C steps as well). Cause: open. The trim therefore stops at its first code change.
+5g. **Power-up transient stops at 7-8 us** in 5 of 23 trim-bench runs of the whole sign-off run
+   (fast_hot and mismatch samples 3, 4, 6, 13): 'timestep too small' at Q1 (npn13G2) while VDD
+   ramps through about 2.3-2.6 V. Open.
+5h. **Loop deck reads a dead state**: where Newton fails, ngspice's transient fallback gave the
+   loop deck a dead operating point at 105 C (tt: IOUT 0.79 uA, VR-VD -337 mV) and the margins
+   were computed about it. Fix: the deck writes its operating point and benches/loop_post.py
+   refuses one whose OTA inputs differ by over 1 mV or whose IOUT is off 10 uA by over 30 %.
+5f. **Start-up too slow**: with the untrimmed codes the output settles 58.3 us after the end of the
+   10 us ramp at tt (start-up bench, untrimmed run), against 30 us. Open: the start-up and the
+   OTA's slewing (5d) are the suspects.
 5c. **npn13G2 self-heating** stopped the power-up transient of the whole macro at 7.5 us
    ('timestep too small' at Q3). Fix: selft=0 on the core npn instances (a core npn dissipates
    about 3 uW: 0.03 K through its 11 kK/W).
