@@ -27,7 +27,12 @@ T_STEP = 10.0
 T_MIN_STEP = 0.3125
 V_STEP = 0.15
 F_STEP = 0.25
-F_MIN_STEP = 1.0 / 256
+F_MIN_STEP = 1.0 / 4096
+# Newton alone: no gmin or source stepping, and a 2 ns transient fallback that the driver refuses,
+# so a step that does not converge fails at once and is halved
+NEWTON_ONLY = "optran 1 0 0 1n 2n 0"
+# a bench run's budget of operating points after the power-up (a limit by count, not by time)
+MAX_OPS = 300
 T_SETTLE = "20u"
 # the switched blocks, left free (not held) in a transition's initial operating point
 FREE_IN_TRANSITION = ("xtop.xtest.", "xtop.xlevel.", "xtop.xslope.", "itest", "iout", "ntest", "nload")
@@ -50,6 +55,7 @@ class Walker:
         self.vdd = None
         self.set_code = None      # set_code(ng, {pin: value}) from the fixture
         self.set_fraction = None  # set_fraction(ng, pin, share of VDD) from the fixture
+        self.ops = 0
 
     # --- loading -----------------------------------------------------------------------------
     def power_up(self, t_stop="80u", t_max="50n"):
@@ -90,6 +96,7 @@ class Walker:
     # --- state ---------------------------------------------------------------------------------
     def _reapply(self):
         """reset restores the deck's values: codes, temperature and supply again."""
+        self.ng.cmd(NEWTON_ONLY)
         if self.codes:
             self.set_code(self.ng, self.codes)
         self.ng.cmd(f"option temp={self.temp}")
@@ -104,6 +111,9 @@ class Walker:
         self._reapply()
 
     def _op(self):
+        self.ops += 1
+        if self.ops > MAX_OPS:
+            raise SpiceError(f"the budget of {MAX_OPS} operating points is used up")
         self.ng.op()
 
     def solve(self):

@@ -152,11 +152,10 @@ def trim_codes(b):
     return slope, level, itest_at
 
 
-def untrimmed(b):
-    """The untrimmed macro (slope 64, level 128) over temperature and supply, before the trim:
-    printed for the datasheet's untrimmed spread beside the trimmed one."""
-    i27 = b.read("iout")
-    values = {27.0: i27}
+def over_temperature(b):
+    """IOUT at 3.3 V over the grid: walked down from 27 C to -40 C, then up to 105 C."""
+    b.set_temp(27.0)
+    values = {27.0: b.read("iout")}
     for t in sorted((t for t in T_GRID if t < 27.0), reverse=True):
         b.set_temp(float(t))
         values[float(t)] = b.read("iout")
@@ -164,9 +163,16 @@ def untrimmed(b):
     for t in sorted(t for t in T_GRID if t > 27.0):
         b.set_temp(float(t))
         values[float(t)] = b.read("iout")
-    temps = sorted(values)
-    print(f"untrimmed_tc_dev_pct = {measure.tc_deviation_pct(temps, [values[t] for t in temps]):.6g}", flush=True)
     b.set_temp(27.0)
+    temps = sorted(values)
+    return values, measure.tc_deviation_pct(temps, [values[t] for t in temps])
+
+
+def untrimmed(b):
+    """The untrimmed macro (slope 64, level 128) over temperature, before the trim: printed for
+    the datasheet's untrimmed spread beside the trimmed one."""
+    _, dev = over_temperature(b)
+    print(f"untrimmed_tc_dev_pct = {dev:.6g}", flush=True)
 
 
 def run():
@@ -200,17 +206,8 @@ def run():
     out["iout_27c_ua"] = iout * 1e6
     out["idd_op_ua"] = (idd - iout) * 1e6
 
-    # over temperature at 3.3 V: walked down to -40 C, then up to 105 C
-    values = {27.0: iout}
-    for t in sorted((t for t in T_GRID if t < 27.0), reverse=True):
-        b.set_temp(float(t))
-        values[float(t)] = b.read("iout")
-    b.set_temp(27.0)
-    for t in sorted(t for t in T_GRID if t > 27.0):
-        b.set_temp(float(t))
-        values[float(t)] = b.read("iout")
-    temps = sorted(values)
-    out["tc_dev_pct"] = measure.tc_deviation_pct(temps, [values[t] for t in temps])
+    # over temperature at 3.3 V
+    values, out["tc_dev_pct"] = over_temperature(b)
     out["tc_cold_pct"] = (values[-40.0] / iout - 1) * 100
     out["tc_hot_pct"] = (values[105.0] / iout - 1) * 100
 

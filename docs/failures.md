@@ -45,6 +45,20 @@ and the fix or the state it is left in. Figures name the run that made them.
    temperature at most 10 C a step, supply 0.15 V a step), each step's nodesets the last solution.
    The design cause (an OTA with no internal node that can go to an off extreme, a VCP that does
    not depend on PGP) is open.
+5e'. **Bit switches flip at 0.87 VDD, steeply.** Cause of 5e: each bit's cascode-gate inverter has
+   its NMOS source on the cascode line (VCL about 2.14 V, body on VSS), so body effect puts the
+   switching point at a pin voltage of about 2.87 V (0.87 VDD), where both devices are weak and the
+   gate node swings from VCL to VDD within 10 mV of input (gain 45-60 V/V): bit 7 (128 units)
+   turns off and IOUT halves across that step (level-mirror deck at the failing step, and the
+   inverter alone in a dc sweep: switching point 2.884 V). Newton follows it only in steps of
+   about 1.6 mV. It is also a product fault: a code pin reads 1 only above about 0.87 VDD, not at
+   CMOS levels. The same driver is in the slope mirror and the test sense (source on VCP). Tried:
+   a VDD/VSS inverter with a PMOS pass from VCL (the pass and pull-up fed VDD into VCL and the level
+   mirror fell into its zero-current state), and two VDD/VSS inverters ahead of the driver (the
+   driver's own flip still breaks Newton). Open: a cascode-gate driver with no steep weak-device
+   flip and no static path from VDD into the cascode line (a break-before-make driver from
+   VDD/VSS logic, or the on level from a low-impedance copy of the line). The benches now step a
+   code change down to 1/4096 of the swing with Newton alone (a failed step costs little).
 5e. **Newton fails at a code change** (trim bench, tt, 27 C, whole macro from the continuation of
    5b): moving LEVEL 128 to 120, the rising pins' voltage stepped from 0 V, Newton stops near
    0.41-0.45 V on the rising pins even at 13 mV steps, where nothing in the circuit switches; a
