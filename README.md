@@ -27,18 +27,19 @@ trim the output is to hold ±1.5 % from -40 to 105 C while the supply ripples.
 
 Status at this landing: every leaf is a first-cut transistor circuit and the whole macro powers
 up at tt, but the trimmed figures do not exist yet: the benches reach operating points of the
-whole macro only by continuation, and Newton fails at the first code change (docs/failures.md,
-item 5b). All figures come from the schematic (no layout yet); "stand-in" marks block benches
+whole macro only by continuation (docs/failures.md, item 5b), the bit switches flip steeply at
+0.87 VDD so a code change takes thousands of small steps (item 5e'), and the untrimmed walk over
+temperature stops at 102 C (item 5i). All figures come from the schematic (no layout yet); "stand-in" marks block benches
 whose gate lines came from a stand-in generator. signoff/pending lists every unmet row.
 
 | figure | limit | value | run |
 |---|---|---|---|
-| function_tt, iout_27c: trimmed output at 27 C | ±0.5 % | not measured | trim bench, tt: stops at its first code change |
+| function_tt, iout_27c: trimmed output at 27 C | ±0.5 % | not measured | trim bench, tt: its untrimmed walk over temperature stops at 102 C, before the trim |
 | untrimmed output at 27 C (slope 64, level 128) | — | +2.41 % | trim bench, tt, schematic |
 | untrimmed output after the supply ramp, tt | — | +2.37 % | start-up bench, tt, schematic |
 | start-up settling after the 10 us ramp, untrimmed codes | 30 us | 58.3 us | start-up bench, tt, schematic |
 | supply current less IOUT, untrimmed codes | 90 uA | 56.9 uA | start-up bench, tt, schematic (mean of the last 10 us) |
-| tempco, tempco_mismatch, line_reg, psr_1mhz | 1.0 %, 1.0 %, 0.5 %, 3 %/V | not measured | trim bench: stops before |
+| tempco, tempco_mismatch, line_reg, psr_1mhz | 1.0 %, 1.0 %, 0.5 %, 3 %/V | not measured | trim bench: stops before them |
 | pm_ptat, pm_ctat | 55 deg | not measured (stand-in cores: 78.8 / 46.9 deg) | loop deck: no Newton operating point; the stand-in figure is the loop deck on a SPICE stand-in of the cores, tt, 27 C |
 | OTA open-loop gain, offset sigma | 80 dB, 1.5 mV | 122 dB, 1.36 mV ±0.15 | OTA bench, 40-sample mismatch run, tt |
 | level gain law, drift over -40..105 C | — | +0.016 % at 10 uA, <= 0.009 % drift | level-mirror bench, stand-in lines, tt/ss/ff |

@@ -61,11 +61,13 @@ and the fix or the state it is left in. Figures name the run that made them.
    code change down to 1/4096 of the swing with Newton alone (a failed step costs little).
 5e. **Newton fails at a code change** (trim bench, tt, 27 C, whole macro from the continuation of
    5b): moving LEVEL 128 to 120, the rising pins' voltage stepped from 0 V, Newton stops near
-   0.41-0.45 V on the rising pins even at 13 mV steps, where nothing in the circuit switches; a
+   0.41-0.45 V on the rising pins even at 13 mV steps (bit 7's falling pin crosses its driver's
+   flip there, item 5e'); a
    test-mode change fails alike, and so does a transient from the last solution with every node
    held by .ic for its initial point ('timestep too small' at 0.1 ns). Temperature steps converge
    (the untrimmed output was walked from 27 C to -40 C and up to 101 C; the step to 105 C failed
-   at 0.3 C steps as well). Cause: open. The trim therefore stops at its first code change.
+   at 0.3 C steps as well). Cause: item 5e'; with steps down to 1/4096 every code change of the
+   trim converges (development run at tt, 27 C: 70-340 s a change), too slow for the sign-off run.
 5g. **Power-up transient stops at 7-8 us** in 5 of 23 trim-bench runs of the whole sign-off run
    (fast_hot and mismatch samples 3, 4, 6, 13): 'timestep too small' at Q1 (npn13G2) while VDD
    ramps through about 2.3-2.6 V. Open.
@@ -73,6 +75,10 @@ and the fix or the state it is left in. Figures name the run that made them.
    loop deck a dead operating point at 105 C (tt: IOUT 0.79 uA, VR-VD -337 mV) and the margins
    were computed about it. Fix: the deck writes its operating point and benches/loop_post.py
    refuses one whose OTA inputs differ by over 1 mV or whose IOUT is off 10 uA by over 30 %.
+5i. **A steep change near 102 C**: the untrimmed output's walk over temperature (trim bench, tt,
+   whole sign-off run) converges from 27 C down to -40 C and up to 102.19 C, then no step down to
+   0.35 C converges towards 105 C. Something switches there; the start-up's sense inverter (its
+   copy against a reference sink) is the first suspect. Open.
 5f. **Start-up too slow**: with the untrimmed codes the output settles 58.3 us after the end of the
    10 us ramp at tt (start-up bench, untrimmed run), against 30 us. Open: the start-up and the
    OTA's slewing (5d) are the suspects.
