@@ -222,6 +222,7 @@ C {lab_pin.sym} 880 1720 0 0 {name=l68 sig_type=std_logic lab=cg0}
 C {lab_pin.sym} 920 1750 0 1 {name=l69 sig_type=std_logic lab=AR}
 C {lab_pin.sym} 920 1690 0 1 {name=l70 sig_type=std_logic lab=no0}
 C {lab_pin.sym} 920 1720 0 1 {name=l71 sig_type=std_logic lab=VDD}
+T {bit 0 cascodes, 1 fingers of the unit cascode} 1010 1700 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1900 0 0 {name=MIP0
 l=1u
 w=1u
@@ -234,6 +235,7 @@ C {lab_pin.sym} 880 1900 0 0 {name=l72 sig_type=std_logic lab=LEVEL0}
 C {lab_pin.sym} 920 1930 0 1 {name=l73 sig_type=std_logic lab=cg0}
 C {lab_pin.sym} 920 1870 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 1900 0 1 {name=l75 sig_type=std_logic lab=VDD}
+T {bit 0 driver, sized as bit 7's} 1010 1880 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 2020 0 0 {name=MIN0
 l=0.5u
 w=0.5u
@@ -246,6 +248,7 @@ C {lab_pin.sym} 880 2020 0 0 {name=l76 sig_type=std_logic lab=LEVEL0}
 C {lab_pin.sym} 920 1990 0 1 {name=l77 sig_type=std_logic lab=cg0}
 C {lab_pin.sym} 920 2050 0 1 {name=l78 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 920 2020 0 1 {name=l79 sig_type=std_logic lab=VSS}
+T {bit 0 driver, sized as bit 7's} 1010 2000 0 0 0.16 0.16 {}
 T {LEVEL bit 1: 2 units} 1800 1520 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1600 0 0 {name=MO1
 l=8u
@@ -259,6 +262,7 @@ C {lab_pin.sym} 1780 1600 0 0 {name=l80 sig_type=std_logic lab=PGL}
 C {lab_pin.sym} 1820 1630 0 1 {name=l81 sig_type=std_logic lab=no1}
 C {lab_pin.sym} 1820 1570 0 1 {name=l82 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 1600 0 1 {name=l83 sig_type=std_logic lab=VDD}
+T {bit 1: 2 level units, own draw} 1910 1580 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1720 0 0 {name=MOC1
 l=2u
 w=2u
@@ -271,6 +275,7 @@ C {lab_pin.sym} 1780 1720 0 0 {name=l84 sig_type=std_logic lab=cg1}
 C {lab_pin.sym} 1820 1750 0 1 {name=l85 sig_type=std_logic lab=AR}
 C {lab_pin.sym} 1820 1690 0 1 {name=l86 sig_type=std_logic lab=no1}
 C {lab_pin.sym} 1820 1720 0 1 {name=l87 sig_type=std_logic lab=VDD}
+T {bit 1 cascodes, 2 fingers of the unit cascode} 1910 1700 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1900 0 0 {name=MIP1
 l=1u
 w=1u
@@ -283,6 +288,7 @@ C {lab_pin.sym} 1780 1900 0 0 {name=l88 sig_type=std_logic lab=LEVEL1}
 C {lab_pin.sym} 1820 1930 0 1 {name=l89 sig_type=std_logic lab=cg1}
 C {lab_pin.sym} 1820 1870 0 1 {name=l90 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 1900 0 1 {name=l91 sig_type=std_logic lab=VDD}
+T {bit 1 driver, sized as bit 7's} 1910 1880 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2020 0 0 {name=MIN1
 l=0.5u
 w=0.5u
@@ -295,6 +301,7 @@ C {lab_pin.sym} 1780 2020 0 0 {name=l92 sig_type=std_logic lab=LEVEL1}
 C {lab_pin.sym} 1820 1990 0 1 {name=l93 sig_type=std_logic lab=cg1}
 C {lab_pin.sym} 1820 2050 0 1 {name=l94 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 1820 2020 0 1 {name=l95 sig_type=std_logic lab=VSS}
+T {bit 1 driver, sized as bit 7's} 1910 2000 0 0 0.16 0.16 {}
 T {LEVEL bit 2: 4 units} 2700 1520 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1600 0 0 {name=MO2
 l=8u
@@ -308,6 +315,7 @@ C {lab_pin.sym} 2680 1600 0 0 {name=l96 sig_type=std_logic lab=PGL}
 C {lab_pin.sym} 2720 1630 0 1 {name=l97 sig_type=std_logic lab=no2}
 C {lab_pin.sym} 2720 1570 0 1 {name=l98 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2720 1600 0 1 {name=l99 sig_type=std_logic lab=VDD}
+T {bit 2: 4 level units, own draw} 2810 1580 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1720 0 0 {name=MOC2
 l=2u
 w=4u
@@ -320,6 +328,7 @@ C {lab_pin.sym} 2680 1720 0 0 {name=l100 sig_type=std_logic lab=cg2}
 C {lab_pin.sym} 2720 1750 0 1 {name=l101 sig_type=std_logic lab=AR}
 C {lab_pin.sym} 2720 1690 0 1 {name=l102 sig_type=std_logic lab=no2}
 C {lab_pin.sym} 2720 1720 0 1 {name=l103 sig_type=std_logic lab=VDD}
+T {bit 2 cascodes, 4 fingers of the unit cascode} 2810 1700 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1900 0 0 {name=MIP2
 l=1u
 w=1u
@@ -332,6 +341,7 @@ C {lab_pin.sym} 2680 1900 0 0 {name=l104 sig_type=std_logic lab=LEVEL2}
 C {lab_pin.sym} 2720 1930 0 1 {name=l105 sig_type=std_logic lab=cg2}
 C {lab_pin.sym} 2720 1870 0 1 {name=l106 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2720 1900 0 1 {name=l107 sig_type=std_logic lab=VDD}
+T {bit 2 driver, sized as bit 7's} 2810 1880 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 2020 0 0 {name=MIN2
 l=0.5u
 w=0.5u
@@ -344,6 +354,7 @@ C {lab_pin.sym} 2680 2020 0 0 {name=l108 sig_type=std_logic lab=LEVEL2}
 C {lab_pin.sym} 2720 1990 0 1 {name=l109 sig_type=std_logic lab=cg2}
 C {lab_pin.sym} 2720 2050 0 1 {name=l110 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 2720 2020 0 1 {name=l111 sig_type=std_logic lab=VSS}
+T {bit 2 driver, sized as bit 7's} 2810 2000 0 0 0.16 0.16 {}
 T {LEVEL bit 3: 8 units} 3600 1520 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1600 0 0 {name=MO3
 l=8u
@@ -357,6 +368,7 @@ C {lab_pin.sym} 3580 1600 0 0 {name=l112 sig_type=std_logic lab=PGL}
 C {lab_pin.sym} 3620 1630 0 1 {name=l113 sig_type=std_logic lab=no3}
 C {lab_pin.sym} 3620 1570 0 1 {name=l114 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3620 1600 0 1 {name=l115 sig_type=std_logic lab=VDD}
+T {bit 3: 8 level units, own draw} 3710 1580 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1720 0 0 {name=MOC3
 l=2u
 w=8u
@@ -369,6 +381,7 @@ C {lab_pin.sym} 3580 1720 0 0 {name=l116 sig_type=std_logic lab=cg3}
 C {lab_pin.sym} 3620 1750 0 1 {name=l117 sig_type=std_logic lab=AR}
 C {lab_pin.sym} 3620 1690 0 1 {name=l118 sig_type=std_logic lab=no3}
 C {lab_pin.sym} 3620 1720 0 1 {name=l119 sig_type=std_logic lab=VDD}
+T {bit 3 cascodes, 8 fingers of the unit cascode} 3710 1700 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 1900 0 0 {name=MIP3
 l=1u
 w=1u
@@ -381,6 +394,7 @@ C {lab_pin.sym} 3580 1900 0 0 {name=l120 sig_type=std_logic lab=LEVEL3}
 C {lab_pin.sym} 3620 1930 0 1 {name=l121 sig_type=std_logic lab=cg3}
 C {lab_pin.sym} 3620 1870 0 1 {name=l122 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3620 1900 0 1 {name=l123 sig_type=std_logic lab=VDD}
+T {bit 3 driver, sized as bit 7's} 3710 1880 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 2020 0 0 {name=MIN3
 l=0.5u
 w=0.5u
@@ -393,6 +407,7 @@ C {lab_pin.sym} 3580 2020 0 0 {name=l124 sig_type=std_logic lab=LEVEL3}
 C {lab_pin.sym} 3620 1990 0 1 {name=l125 sig_type=std_logic lab=cg3}
 C {lab_pin.sym} 3620 2050 0 1 {name=l126 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 3620 2020 0 1 {name=l127 sig_type=std_logic lab=VSS}
+T {bit 3 driver, sized as bit 7's} 3710 2000 0 0 0.16 0.16 {}
 T {LEVEL bit 4: 16 units} 900 2220 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2300 0 0 {name=MO4
 l=8u
@@ -406,6 +421,7 @@ C {lab_pin.sym} 880 2300 0 0 {name=l128 sig_type=std_logic lab=PGL}
 C {lab_pin.sym} 920 2330 0 1 {name=l129 sig_type=std_logic lab=no4}
 C {lab_pin.sym} 920 2270 0 1 {name=l130 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 2300 0 1 {name=l131 sig_type=std_logic lab=VDD}
+T {bit 4: 16 level units, own draw} 1010 2280 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2420 0 0 {name=MOC4
 l=2u
 w=16u
@@ -418,6 +434,7 @@ C {lab_pin.sym} 880 2420 0 0 {name=l132 sig_type=std_logic lab=cg4}
 C {lab_pin.sym} 920 2450 0 1 {name=l133 sig_type=std_logic lab=AR}
 C {lab_pin.sym} 920 2390 0 1 {name=l134 sig_type=std_logic lab=no4}
 C {lab_pin.sym} 920 2420 0 1 {name=l135 sig_type=std_logic lab=VDD}
+T {bit 4 cascodes, 16 fingers of the unit cascode} 1010 2400 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2600 0 0 {name=MIP4
 l=1u
 w=1u
@@ -430,6 +447,7 @@ C {lab_pin.sym} 880 2600 0 0 {name=l136 sig_type=std_logic lab=LEVEL4}
 C {lab_pin.sym} 920 2630 0 1 {name=l137 sig_type=std_logic lab=cg4}
 C {lab_pin.sym} 920 2570 0 1 {name=l138 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 2600 0 1 {name=l139 sig_type=std_logic lab=VDD}
+T {bit 4 driver, sized as bit 7's} 1010 2580 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 2720 0 0 {name=MIN4
 l=0.5u
 w=0.5u
@@ -442,6 +460,7 @@ C {lab_pin.sym} 880 2720 0 0 {name=l140 sig_type=std_logic lab=LEVEL4}
 C {lab_pin.sym} 920 2690 0 1 {name=l141 sig_type=std_logic lab=cg4}
 C {lab_pin.sym} 920 2750 0 1 {name=l142 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 920 2720 0 1 {name=l143 sig_type=std_logic lab=VSS}
+T {bit 4 driver, sized as bit 7's} 1010 2700 0 0 0.16 0.16 {}
 T {LEVEL bit 5: 32 units} 1800 2220 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2300 0 0 {name=MO5
 l=8u
@@ -455,6 +474,7 @@ C {lab_pin.sym} 1780 2300 0 0 {name=l144 sig_type=std_logic lab=PGL}
 C {lab_pin.sym} 1820 2330 0 1 {name=l145 sig_type=std_logic lab=no5}
 C {lab_pin.sym} 1820 2270 0 1 {name=l146 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 2300 0 1 {name=l147 sig_type=std_logic lab=VDD}
+T {bit 5: 32 level units, own draw} 1910 2280 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2420 0 0 {name=MOC5
 l=2u
 w=32u
@@ -467,6 +487,7 @@ C {lab_pin.sym} 1780 2420 0 0 {name=l148 sig_type=std_logic lab=cg5}
 C {lab_pin.sym} 1820 2450 0 1 {name=l149 sig_type=std_logic lab=AR}
 C {lab_pin.sym} 1820 2390 0 1 {name=l150 sig_type=std_logic lab=no5}
 C {lab_pin.sym} 1820 2420 0 1 {name=l151 sig_type=std_logic lab=VDD}
+T {bit 5 cascodes, 32 fingers of the unit cascode} 1910 2400 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 2600 0 0 {name=MIP5
 l=1u
 w=1u
@@ -479,6 +500,7 @@ C {lab_pin.sym} 1780 2600 0 0 {name=l152 sig_type=std_logic lab=LEVEL5}
 C {lab_pin.sym} 1820 2630 0 1 {name=l153 sig_type=std_logic lab=cg5}
 C {lab_pin.sym} 1820 2570 0 1 {name=l154 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 2600 0 1 {name=l155 sig_type=std_logic lab=VDD}
+T {bit 5 driver, sized as bit 7's} 1910 2580 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 2720 0 0 {name=MIN5
 l=0.5u
 w=0.5u
@@ -491,6 +513,7 @@ C {lab_pin.sym} 1780 2720 0 0 {name=l156 sig_type=std_logic lab=LEVEL5}
 C {lab_pin.sym} 1820 2690 0 1 {name=l157 sig_type=std_logic lab=cg5}
 C {lab_pin.sym} 1820 2750 0 1 {name=l158 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 1820 2720 0 1 {name=l159 sig_type=std_logic lab=VSS}
+T {bit 5 driver, sized as bit 7's} 1910 2700 0 0 0.16 0.16 {}
 T {LEVEL bit 6: 64 units} 2700 2220 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 2300 0 0 {name=MO6
 l=8u
@@ -504,6 +527,7 @@ C {lab_pin.sym} 2680 2300 0 0 {name=l160 sig_type=std_logic lab=PGL}
 C {lab_pin.sym} 2720 2330 0 1 {name=l161 sig_type=std_logic lab=no6}
 C {lab_pin.sym} 2720 2270 0 1 {name=l162 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2720 2300 0 1 {name=l163 sig_type=std_logic lab=VDD}
+T {bit 6: 64 level units, own draw} 2810 2280 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 2420 0 0 {name=MOC6
 l=2u
 w=64u
@@ -516,6 +540,7 @@ C {lab_pin.sym} 2680 2420 0 0 {name=l164 sig_type=std_logic lab=cg6}
 C {lab_pin.sym} 2720 2450 0 1 {name=l165 sig_type=std_logic lab=AR}
 C {lab_pin.sym} 2720 2390 0 1 {name=l166 sig_type=std_logic lab=no6}
 C {lab_pin.sym} 2720 2420 0 1 {name=l167 sig_type=std_logic lab=VDD}
+T {bit 6 cascodes, 64 fingers of the unit cascode} 2810 2400 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 2600 0 0 {name=MIP6
 l=1u
 w=1u
@@ -528,6 +553,7 @@ C {lab_pin.sym} 2680 2600 0 0 {name=l168 sig_type=std_logic lab=LEVEL6}
 C {lab_pin.sym} 2720 2630 0 1 {name=l169 sig_type=std_logic lab=cg6}
 C {lab_pin.sym} 2720 2570 0 1 {name=l170 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2720 2600 0 1 {name=l171 sig_type=std_logic lab=VDD}
+T {bit 6 driver, sized as bit 7's} 2810 2580 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 2720 0 0 {name=MIN6
 l=0.5u
 w=0.5u
@@ -540,6 +566,7 @@ C {lab_pin.sym} 2680 2720 0 0 {name=l172 sig_type=std_logic lab=LEVEL6}
 C {lab_pin.sym} 2720 2690 0 1 {name=l173 sig_type=std_logic lab=cg6}
 C {lab_pin.sym} 2720 2750 0 1 {name=l174 sig_type=std_logic lab=VCL}
 C {lab_pin.sym} 2720 2720 0 1 {name=l175 sig_type=std_logic lab=VSS}
+T {bit 6 driver, sized as bit 7's} 2810 2700 0 0 0.16 0.16 {}
 T {LEVEL bit 7: 128 units} 3600 2220 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 2300 0 0 {name=MO7
 l=8u

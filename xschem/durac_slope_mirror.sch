@@ -77,6 +77,7 @@ C {lab_pin.sym} 880 520 0 0 {name=l26 sig_type=std_logic lab=cg0}
 C {lab_pin.sym} 920 550 0 1 {name=l27 sig_type=std_logic lab=AS}
 C {lab_pin.sym} 920 490 0 1 {name=l28 sig_type=std_logic lab=nc0}
 C {lab_pin.sym} 920 520 0 1 {name=l29 sig_type=std_logic lab=VDD}
+T {bit 0 cascodes, 1 fingers of the unit cascode} 1010 500 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 700 0 0 {name=MIP0
 l=1u
 w=1u
@@ -89,6 +90,7 @@ C {lab_pin.sym} 880 700 0 0 {name=l30 sig_type=std_logic lab=SLOPE0}
 C {lab_pin.sym} 920 730 0 1 {name=l31 sig_type=std_logic lab=cg0}
 C {lab_pin.sym} 920 670 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 700 0 1 {name=l33 sig_type=std_logic lab=VDD}
+T {bit 0 driver, sized as bit 6's} 1010 680 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 820 0 0 {name=MIN0
 l=0.5u
 w=2u
@@ -101,6 +103,7 @@ C {lab_pin.sym} 880 820 0 0 {name=l34 sig_type=std_logic lab=SLOPE0}
 C {lab_pin.sym} 920 790 0 1 {name=l35 sig_type=std_logic lab=cg0}
 C {lab_pin.sym} 920 850 0 1 {name=l36 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 920 820 0 1 {name=l37 sig_type=std_logic lab=VSS}
+T {bit 0 driver, sized as bit 6's} 1010 800 0 0 0.16 0.16 {}
 T {CTAT bit 1: 2 units on PGC, 2 x I_C/64} 1800 320 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 400 0 0 {name=MC1
 l=4u
@@ -127,6 +130,7 @@ C {lab_pin.sym} 1780 520 0 0 {name=l42 sig_type=std_logic lab=cg1}
 C {lab_pin.sym} 1820 550 0 1 {name=l43 sig_type=std_logic lab=AS}
 C {lab_pin.sym} 1820 490 0 1 {name=l44 sig_type=std_logic lab=nc1}
 C {lab_pin.sym} 1820 520 0 1 {name=l45 sig_type=std_logic lab=VDD}
+T {bit 1 cascodes, 2 fingers of the unit cascode} 1910 500 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 700 0 0 {name=MIP1
 l=1u
 w=1u
@@ -139,6 +143,7 @@ C {lab_pin.sym} 1780 700 0 0 {name=l46 sig_type=std_logic lab=SLOPE1}
 C {lab_pin.sym} 1820 730 0 1 {name=l47 sig_type=std_logic lab=cg1}
 C {lab_pin.sym} 1820 670 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 700 0 1 {name=l49 sig_type=std_logic lab=VDD}
+T {bit 1 driver, sized as bit 6's} 1910 680 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 820 0 0 {name=MIN1
 l=0.5u
 w=2u
@@ -151,6 +156,7 @@ C {lab_pin.sym} 1780 820 0 0 {name=l50 sig_type=std_logic lab=SLOPE1}
 C {lab_pin.sym} 1820 790 0 1 {name=l51 sig_type=std_logic lab=cg1}
 C {lab_pin.sym} 1820 850 0 1 {name=l52 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1820 820 0 1 {name=l53 sig_type=std_logic lab=VSS}
+T {bit 1 driver, sized as bit 6's} 1910 800 0 0 0.16 0.16 {}
 T {CTAT bit 2: 4 units on PGC, 4 x I_C/64} 2700 320 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 400 0 0 {name=MC2
 l=4u
@@ -177,6 +183,7 @@ C {lab_pin.sym} 2680 520 0 0 {name=l58 sig_type=std_logic lab=cg2}
 C {lab_pin.sym} 2720 550 0 1 {name=l59 sig_type=std_logic lab=AS}
 C {lab_pin.sym} 2720 490 0 1 {name=l60 sig_type=std_logic lab=nc2}
 C {lab_pin.sym} 2720 520 0 1 {name=l61 sig_type=std_logic lab=VDD}
+T {bit 2 cascodes, 4 fingers of the unit cascode} 2810 500 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 700 0 0 {name=MIP2
 l=1u
 w=1u
@@ -189,6 +196,7 @@ C {lab_pin.sym} 2680 700 0 0 {name=l62 sig_type=std_logic lab=SLOPE2}
 C {lab_pin.sym} 2720 730 0 1 {name=l63 sig_type=std_logic lab=cg2}
 C {lab_pin.sym} 2720 670 0 1 {name=l64 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2720 700 0 1 {name=l65 sig_type=std_logic lab=VDD}
+T {bit 2 driver, sized as bit 6's} 2810 680 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 820 0 0 {name=MIN2
 l=0.5u
 w=2u
@@ -201,6 +209,7 @@ C {lab_pin.sym} 2680 820 0 0 {name=l66 sig_type=std_logic lab=SLOPE2}
 C {lab_pin.sym} 2720 790 0 1 {name=l67 sig_type=std_logic lab=cg2}
 C {lab_pin.sym} 2720 850 0 1 {name=l68 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2720 820 0 1 {name=l69 sig_type=std_logic lab=VSS}
+T {bit 2 driver, sized as bit 6's} 2810 800 0 0 0.16 0.16 {}
 T {CTAT bit 3: 8 units on PGC, 8 x I_C/64} 3600 320 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 400 0 0 {name=MC3
 l=4u
@@ -227,6 +236,7 @@ C {lab_pin.sym} 3580 520 0 0 {name=l74 sig_type=std_logic lab=cg3}
 C {lab_pin.sym} 3620 550 0 1 {name=l75 sig_type=std_logic lab=AS}
 C {lab_pin.sym} 3620 490 0 1 {name=l76 sig_type=std_logic lab=nc3}
 C {lab_pin.sym} 3620 520 0 1 {name=l77 sig_type=std_logic lab=VDD}
+T {bit 3 cascodes, 8 fingers of the unit cascode} 3710 500 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 700 0 0 {name=MIP3
 l=1u
 w=1u
@@ -239,6 +249,7 @@ C {lab_pin.sym} 3580 700 0 0 {name=l78 sig_type=std_logic lab=SLOPE3}
 C {lab_pin.sym} 3620 730 0 1 {name=l79 sig_type=std_logic lab=cg3}
 C {lab_pin.sym} 3620 670 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3620 700 0 1 {name=l81 sig_type=std_logic lab=VDD}
+T {bit 3 driver, sized as bit 6's} 3710 680 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 820 0 0 {name=MIN3
 l=0.5u
 w=2u
@@ -251,6 +262,7 @@ C {lab_pin.sym} 3580 820 0 0 {name=l82 sig_type=std_logic lab=SLOPE3}
 C {lab_pin.sym} 3620 790 0 1 {name=l83 sig_type=std_logic lab=cg3}
 C {lab_pin.sym} 3620 850 0 1 {name=l84 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 3620 820 0 1 {name=l85 sig_type=std_logic lab=VSS}
+T {bit 3 driver, sized as bit 6's} 3710 800 0 0 0.16 0.16 {}
 T {CTAT bit 4: 16 units on PGC, 16 x I_C/64} 900 1020 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1100 0 0 {name=MC4
 l=4u
@@ -277,6 +289,7 @@ C {lab_pin.sym} 880 1220 0 0 {name=l90 sig_type=std_logic lab=cg4}
 C {lab_pin.sym} 920 1250 0 1 {name=l91 sig_type=std_logic lab=AS}
 C {lab_pin.sym} 920 1190 0 1 {name=l92 sig_type=std_logic lab=nc4}
 C {lab_pin.sym} 920 1220 0 1 {name=l93 sig_type=std_logic lab=VDD}
+T {bit 4 cascodes, 16 fingers of the unit cascode} 1010 1200 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1400 0 0 {name=MIP4
 l=1u
 w=1u
@@ -289,6 +302,7 @@ C {lab_pin.sym} 880 1400 0 0 {name=l94 sig_type=std_logic lab=SLOPE4}
 C {lab_pin.sym} 920 1430 0 1 {name=l95 sig_type=std_logic lab=cg4}
 C {lab_pin.sym} 920 1370 0 1 {name=l96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 1400 0 1 {name=l97 sig_type=std_logic lab=VDD}
+T {bit 4 driver, sized as bit 6's} 1010 1380 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1520 0 0 {name=MIN4
 l=0.5u
 w=2u
@@ -301,6 +315,7 @@ C {lab_pin.sym} 880 1520 0 0 {name=l98 sig_type=std_logic lab=SLOPE4}
 C {lab_pin.sym} 920 1490 0 1 {name=l99 sig_type=std_logic lab=cg4}
 C {lab_pin.sym} 920 1550 0 1 {name=l100 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 920 1520 0 1 {name=l101 sig_type=std_logic lab=VSS}
+T {bit 4 driver, sized as bit 6's} 1010 1500 0 0 0.16 0.16 {}
 T {CTAT bit 5: 32 units on PGC, 32 x I_C/64} 1800 1020 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1100 0 0 {name=MC5
 l=4u
@@ -327,6 +342,7 @@ C {lab_pin.sym} 1780 1220 0 0 {name=l106 sig_type=std_logic lab=cg5}
 C {lab_pin.sym} 1820 1250 0 1 {name=l107 sig_type=std_logic lab=AS}
 C {lab_pin.sym} 1820 1190 0 1 {name=l108 sig_type=std_logic lab=nc5}
 C {lab_pin.sym} 1820 1220 0 1 {name=l109 sig_type=std_logic lab=VDD}
+T {bit 5 cascodes, 32 fingers of the unit cascode} 1910 1200 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1400 0 0 {name=MIP5
 l=1u
 w=1u
@@ -339,6 +355,7 @@ C {lab_pin.sym} 1780 1400 0 0 {name=l110 sig_type=std_logic lab=SLOPE5}
 C {lab_pin.sym} 1820 1430 0 1 {name=l111 sig_type=std_logic lab=cg5}
 C {lab_pin.sym} 1820 1370 0 1 {name=l112 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 1400 0 1 {name=l113 sig_type=std_logic lab=VDD}
+T {bit 5 driver, sized as bit 6's} 1910 1380 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1520 0 0 {name=MIN5
 l=0.5u
 w=2u
@@ -351,6 +368,7 @@ C {lab_pin.sym} 1780 1520 0 0 {name=l114 sig_type=std_logic lab=SLOPE5}
 C {lab_pin.sym} 1820 1490 0 1 {name=l115 sig_type=std_logic lab=cg5}
 C {lab_pin.sym} 1820 1550 0 1 {name=l116 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 1820 1520 0 1 {name=l117 sig_type=std_logic lab=VSS}
+T {bit 5 driver, sized as bit 6's} 1910 1500 0 0 0.16 0.16 {}
 T {CTAT bit 6: 64 units on PGC, 64 x I_C/64} 2700 1020 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 1100 0 0 {name=MC6
 l=4u

@@ -258,6 +258,7 @@ C {lab_pin.sym} 1180 1900 0 0 {name=l82 sig_type=std_logic lab=nsel1}
 C {lab_pin.sym} 1220 1930 0 1 {name=l83 sig_type=std_logic lab=cgp}
 C {lab_pin.sym} 1220 1870 0 1 {name=l84 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 1900 0 1 {name=l85 sig_type=std_logic lab=VDD}
+T {pull-up, as the first} 1310 1880 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1900 0 0 {name=MUP2
 l=1u
 w=1u
@@ -270,6 +271,7 @@ C {lab_pin.sym} 1480 1900 0 0 {name=l86 sig_type=std_logic lab=nsel0}
 C {lab_pin.sym} 1520 1930 0 1 {name=l87 sig_type=std_logic lab=cgp}
 C {lab_pin.sym} 1520 1870 0 1 {name=l88 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1900 0 1 {name=l89 sig_type=std_logic lab=VDD}
+T {pull-up, as the first} 1610 1880 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2200 0 0 {name=MUC0
 l=1u
 w=1u

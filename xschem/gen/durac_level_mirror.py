@@ -50,10 +50,10 @@ for k in range(8):
     xx = 900 + (k % 4) * 900
     yy = 1600 + (k // 4) * 700
     s.text(f"LEVEL bit {k}: {n} unit{'s' if n > 1 else ''}", xx, yy - 80, 0.22)
-    s.mos("p", f"MO{k}", f"no{k}", "PGL", "VDD", "VDD", f"{n}u", "8u", xx, yy, f"w {n}u ng {n}: {n} level unit{'s' if n > 1 else ''}, own draw" if k in (0, 7) else None, ng=n)
-    s.mos("p", f"MOC{k}", "AR", f"cg{k}", f"no{k}", "VDD", f"{n}u", "2u", xx, yy + 120, "unit cascodes W 1u L 2u, gate cg: VCL on, VDD off (off leak < 1 nA for all 255 units at ff/105 C)" if k == 7 else None, ng=n)
-    s.mos("p", f"MIP{k}", f"cg{k}", f"LEVEL{k}", "VDD", "VDD", "1u", "1u", xx, yy + 300, "inverter P W 1u L 1u: off-state pull-up; long L keeps its leakage low" if k == 7 else None)
-    s.mos("n", f"MIN{k}", f"cg{k}", f"LEVEL{k}", "VCL", "VSS", "0.5u", "0.5u", xx, yy + 420, "inverter N W 0.5u L 0.5u, source on VCL (gate-only load); narrow: its source junction is VCL-to-VSS capacitance" if k == 7 else None)
+    s.mos("p", f"MO{k}", f"no{k}", "PGL", "VDD", "VDD", f"{n}u", "8u", xx, yy, f"w {n}u ng {n}: {n} level unit{'s' if n > 1 else ''}, own draw" if k in (0, 7) else f"bit {k}: {n} level units, own draw", ng=n)
+    s.mos("p", f"MOC{k}", "AR", f"cg{k}", f"no{k}", "VDD", f"{n}u", "2u", xx, yy + 120, "unit cascodes W 1u L 2u, gate cg: VCL on, VDD off (off leak < 1 nA for all 255 units at ff/105 C)" if k == 7 else f"bit {k} cascodes, {n} fingers of the unit cascode", ng=n)
+    s.mos("p", f"MIP{k}", f"cg{k}", f"LEVEL{k}", "VDD", "VDD", "1u", "1u", xx, yy + 300, "inverter P W 1u L 1u: off-state pull-up; long L keeps its leakage low" if k == 7 else f"bit {k} driver, sized as bit 7's")
+    s.mos("n", f"MIN{k}", f"cg{k}", f"LEVEL{k}", "VCL", "VSS", "0.5u", "0.5u", xx, yy + 420, "inverter N W 0.5u L 0.5u, source on VCL (gate-only load); narrow: its source junction is VCL-to-VSS capacitance" if k == 7 else f"bit {k} driver, sized as bit 7's")
 s.cap("CW_IOUT", "AR", "VDD", "2.25u", "2.25u", 600, 1900, "CW_IOUT ~8 fF output array drain node AR to VDD: wire load, estimate, until drawn")
 # steering = common-gate stage
 x, y = 0, 3200

@@ -29,9 +29,9 @@ for k in range(7):
     yy = 400 + (k // 4) * 700
     s.text(f"CTAT bit {k}: {n} unit{'s' if n > 1 else ''} on PGC, {n} x I_C/64", xx, yy - 80, 0.22)
     s.mos("p", f"MC{k}", f"nc{k}", "PGC", "VDD", "VDD", f"{n}u", "4u", xx, yy, f"w {n}u ng {n}: {n} core unit{'s' if n > 1 else ''} (93.75 nA each), own mismatch draw per bit", ng=n)
-    s.mos("p", f"MCC{k}", "AS", f"cg{k}", f"nc{k}", "VDD", f"{n}u", "1u", xx, yy + 120, "unit cascodes W 1u L 1u, gate cg: VCP on, VDD off" if k == 6 else None, ng=n)
-    s.mos("p", f"MIP{k}", f"cg{k}", f"SLOPE{k}", "VDD", "VDD", "1u", "1u", xx, yy + 300, "inverter P W 1u L 1u: off-state pull-up to VDD; long L keeps its leakage below the N side's" if k == 6 else None)
-    s.mos("n", f"MIN{k}", f"cg{k}", f"SLOPE{k}", "VCP", "VSS", "2u", "0.5u", xx, yy + 420, "inverter N W 2u L 0.5u, source on VCP: gate-only load, pulls cg to VCP" if k == 6 else None)
+    s.mos("p", f"MCC{k}", "AS", f"cg{k}", f"nc{k}", "VDD", f"{n}u", "1u", xx, yy + 120, "unit cascodes W 1u L 1u, gate cg: VCP on, VDD off" if k == 6 else f"bit {k} cascodes, {n} fingers of the unit cascode", ng=n)
+    s.mos("p", f"MIP{k}", f"cg{k}", f"SLOPE{k}", "VDD", "VDD", "1u", "1u", xx, yy + 300, "inverter P W 1u L 1u: off-state pull-up to VDD; long L keeps its leakage below the N side's" if k == 6 else f"bit {k} driver, sized as bit 6's")
+    s.mos("n", f"MIN{k}", f"cg{k}", f"SLOPE{k}", "VCP", "VSS", "2u", "0.5u", xx, yy + 420, "inverter N W 2u L 0.5u, source on VCP: gate-only load, pulls cg to VCP" if k == 6 else f"bit {k} driver, sized as bit 6's")
 # common-gate stage
 x, y = 0, 1900
 s.text("Common-gate PMOS between the array node AS and ISUM (ripple fix, R4)", x, y - 90, 0.22)

@@ -43,7 +43,7 @@ s.mos("n", "MNS", "m2", "nsel1", "m1", "VSS", "2u", "0.5u", 0, y + 240)
 s.mos("n", "MNP", "cgp", "nsel0", "m2", "VSS", "2u", "0.5u", 0, y + 120)
 s.mos("n", "MNC", "cgc", "TEST_SEL0", "m2", "VSS", "2u", "0.5u", 400, y + 120)
 for i, g in enumerate(("TEST_EN", "nsel1", "nsel0")):
-    s.mos("p", f"MUP{i}", "cgp", g, "VDD", "VDD", "1u", "1u", 900 + 300 * i, y, "pull-ups W 1u L 1u" if i == 0 else None)
+    s.mos("p", f"MUP{i}", "cgp", g, "VDD", "VDD", "1u", "1u", 900 + 300 * i, y, "pull-ups W 1u L 1u" if i == 0 else "pull-up, as the first")
 for i, g in enumerate(("TEST_EN", "nsel1", "TEST_SEL0")):
     s.mos("p", f"MUC{i}", "cgc", g, "VDD", "VDD", "1u", "1u", 900 + 300 * i, y + 300)
 s.write(f"{OUT}/{c}.sch")

@@ -83,7 +83,7 @@ def series(sch, kind, base, n, a, b, x0, y0, dx, note=None, **kw):
         pins = {'P': nets[i], 'M': nets[i + 1]} if kind == 'res' else None
         if kind == 'res':
             sch.dev('res', f'{base}{i + 1}', pins, x0 + dx * i, y0,
-                    note if i == 0 else None, **kw)
+                    note if i == 0 else f'{base} segment {i + 1} of {n}: the same unit segment', **kw)
     return nets
 
 
@@ -168,7 +168,7 @@ nets = ['VDD'] + [f'w{i}' for i in range(1, NW)] + ['NB']
 for i in range(NW):
     s.dev('pmos', f'MW{i + 1}', {'S': nets[i], 'G': 'NB', 'D': nets[i + 1], 'B': 'VDD'},
           120 * i, 0, f'weak reference: {NW} x W0.3 L10 PMOS in series as one long diode '
-          '(L 100 um): about 180 nA at 27 C, 130-210 nA over corners' if i == 0 else None,
+          '(L 100 um): about 180 nA at 27 C, 130-210 nA over corners' if i == 0 else f'part {i + 1} of {NW} of the long diode',
           w='0.3u', l='10u')
 s.dev('nmos', 'MWN', {'D': 'NB', 'G': 'NB', 'S': 'VSS', 'B': 'VSS'}, 0, 200,
       'NMOS diode of the reference, W2 L4: the sinks are W1 L4, half its current', w='2u', l='4u')
@@ -185,7 +185,7 @@ for k, (line, nsense, tag) in enumerate([('PGP', SENSEP, 'P'), ('PGC', SENSEC, '
           x0 + 300, y0, 'inverter, W1 L1: K high while the line carries too little current',
           w='1u', l='1u')
     s.dev('nmos', f'MI{tag}N', {'D': f'K{tag}', 'G': f'S{tag}', 'S': 'VSS', 'B': 'VSS'},
-          x0 + 300, y0 + 150, None, w='1u', l='1u')
+          x0 + 300, y0 + 150, 'inverter N W1 L1: pulls K low once the line carries its current', w='1u', l='1u')
     s.dev('nmos', f'MK{tag}', {'D': line, 'G': f'K{tag}', 'S': f'X{tag}', 'B': 'VSS'},
           x0 + 600, y0, f'injection switch on {line}: off once running (gate at VSS)',
           w='1u', l='1u')
@@ -193,7 +193,7 @@ for k, (line, nsense, tag) in enumerate([('PGP', SENSEP, 'P'), ('PGC', SENSEC, '
           x0 + 600, y0 + 150, INJNOTE, **INJ)
 s.dev('nmos', 'MKVP', {'D': 'VCP', 'G': 'KP', 'S': 'XV', 'B': 'VSS'}, 0, 1000,
       'VCP pull-down while either line is starting', w='1u', l='1u')
-s.dev('nmos', 'MKVC', {'D': 'VCP', 'G': 'KC', 'S': 'XV', 'B': 'VSS'}, 300, 1000, None,
+s.dev('nmos', 'MKVC', {'D': 'VCP', 'G': 'KC', 'S': 'XV', 'B': 'VSS'}, 300, 1000, 'VCP pull-down while the CTAT line starts, W1 L1 switch',
       w='1u', l='1u')
 s.dev('nmos', 'MLV', {'D': 'XV', 'G': 'NB', 'S': 'VSS', 'B': 'VSS'}, 300, 1150, VNOTE, **VLIM)
 s.write(OUT)
