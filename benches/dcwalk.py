@@ -15,8 +15,8 @@ started from a nearby solution. So a bench:
 
 `.option rshunt=1e10` ties every node to ground through 10 GOhm: the OSDI MOS models add no gmin,
 so a node between two off devices (a switched unit's cascode source) leaves the matrix singular
-('Pivot not found'). Its effect on the output is measured and printed by the trim bench
-(rshunt_effect_pct: IOUT at 27 C with 1e10 against 1e11).
+('Pivot not found'). It moved IOUT at tt, 27 C by about +0.03 % in a development run (10.2395 to
+10.2425 uA); the benches do not yet measure its effect themselves.
 """
 import os
 import re
@@ -33,10 +33,6 @@ F_MIN_STEP = 1.0 / 4096
 NEWTON_ONLY = "optran 1 0 0 1n 2n 0"
 # a bench run's budget of operating points after the power-up (a limit by count, not by time)
 MAX_OPS = 300
-T_SETTLE = "20u"
-# the switched blocks, left free (not held) in a transition's initial operating point
-FREE_IN_TRANSITION = ("xtop.xtest.", "xtop.xlevel.", "xtop.xslope.", "itest", "iout", "ntest", "nload")
-T_SETTLE_MAX = "200n"
 RSHUNT = "1e10"
 
 
@@ -84,9 +80,6 @@ class Walker:
         extra = [f".option rshunt={RSHUNT}"]
         extra += [f".param ns{i}={values[n]:.6f}" for i, n in enumerate(self.names)]
         extra += [f".nodeset v({n})={{ns{i}}}" for i, n in enumerate(self.names)]
-        # the same values hold every node during a transition's initial operating point
-        extra += [f".ic v({n})={{ns{i}}}" for i, n in enumerate(self.names)
-                  if not n.lower().startswith(FREE_IN_TRANSITION)]
         deck = os.path.join(self.work, "walk_pass2.cir")
         with open(deck, "w") as f:
             f.write(self.deck_text(extra))
