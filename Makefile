@@ -1,12 +1,17 @@
 # Durac: netlists, the main job (demo) and the tests (check).
-# Tools on PATH: xschem, ngspice 45 (with libngspice), signoff; the IHP SG13G2 kit under $PDK_ROOT.
+# Tools on PATH: xschem, ngspice 45, signoff; the IHP SG13G2 kit under $PDK_ROOT.
+# Leaf schematics xschem/CELL.sch/.sym are drawn from xschem/gen/CELL.cell by xschem/gen/draw.py
+# (`make schematics`, committed); `make netlists` writes build/xschem/CELL.spice from them.
 CELLS := durac_ota durac_miller durac_cores durac_startup durac_cascode_bias \
          durac_slope_mirror durac_level_mirror durac_test_sense
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlists demo check test signoff pending clean deps
+.PHONY: netlists schematics demo check test signoff pending clean deps
+
+schematics:
+	$(PYTHON) xschem/gen/draw.py $(CELLS:%=xschem/gen/%.cell)
 
 # Python packages the benches and the procedure import, pinned (the same as .ci/run)
 deps: build/.deps

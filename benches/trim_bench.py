@@ -1,279 +1,189 @@
 """trim bench: the whole Durac reference trimmed by its own procedure, then measured.
 
-One libngspice process a corner or sample, so one mismatch draw serves every step. The
+Plain ngspice decks, one `ngspice -b` process a step, in the run's folder ($SIGNOFF_DIR); each
+deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the parents (benches/macro.py). The
 procedure sees ITEST readings only (design review R6): I_PTAT and I_CTAT at -40, 27 and 105 C,
 then the output array steered to ITEST at 27 C. With the test mode off it prints, as signoff
 reads them ("name = value"):
   iout_err_pct         load-diode current at 27 C, 3.3 V, error from 10 uA
-  tc_dev_pct           max |I(T) - I(27)| / I(27), 3.3 V, -40..105 C in 5 C steps
+  tc_dev_pct           max |I(T) - I(27)| / I(27), 3.3 V, -40..105 C in 1 C steps
   line_pct             (max - min) / I(3.3 V), VDD 3.0..3.6 V at the corner's temperature
-  psr_1mhz_pct_per_v, psr_20mhz_pct_per_v   |i_ac| / I_dc per volt of VDD, corner vdd and temperature
-and for the datasheet slope_code, level_code, untrimmed_err_pct, itest_vs_load_pct and the
-1 MHz ripple contributions (R4). Checks of R9: every analysis makes a fresh plot with results of
-the expected length; the chosen codes are re-applied and IOUT re-read exactly; I_P(105)/I_P(27)
-must lie in 1.2..1.3 to show that the temperature moved. Any failure exits non-zero.
+  psr_1mhz_pct_per_v, psr_20mhz_pct_per_v   |i_ac| / I_dc per volt of VDD, corner supply and temperature
+and for the datasheet slope_code, level_code, untrimmed_err_pct, untrimmed_tc_dev_pct,
+itest_vs_load_pct, idd_op_ua and the 1 MHz ripple contributions (R4). Checks of R9 and R25: every
+step refuses a failed or fallback analysis and a short sweep; the chosen codes are read again in a
+separate process and must agree within 1e-6 of the value; I_P(105)/I_P(27) must lie in 1.2..1.3 to
+show that the temperature moved. Any failure exits non-zero.
 """
-import math
 import os
 import sys
 import time
-
-import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 
-import dcwalk  # noqa: E402
 import fixture  # noqa: E402
 import measure  # noqa: E402
-from spice import NgSpice, SpiceError  # noqa: E402
+import steps  # noqa: E402
+from macro import UNTRIMMED, Macro  # noqa: E402
 from trim import procedure  # noqa: E402
 
-T_TRIM = procedure.T_POINTS
-T_GRID = np.arange(-40.0, 105.0 + 0.1, 5.0)
-T_GRID = np.union1d(T_GRID, [27.0])
 VDD_NOM = 3.3
-VDD_LINE = (3.0, 3.15, 3.3, 3.45, 3.6)
-T_RAMP = 10e-6
-UNTRIMMED = (64, 128)            # slope and level codes before trim (share 1, gain 1/2 + 1/2)
-RIPPLE_CAPS = {                  # wire loads whose 1 MHz ripple share is printed (R4)
-    "cw_isum": "xtop.xslope.cw_isum",
-    "cw_diode": "xtop.xlevel.cw_diode",
-    "cw_iout": "xtop.xlevel.cw_iout",
+T_REF = 27.0
+T_POWERUP = 40e-6
+REREAD = 1e-6            # the same codes read in two processes agree within this share (R25)
+# estimated wire loads whose 1 MHz ripple share is printed (R4): the instance's cap_cmim C1,
+# and the width (um) that removes it
+RIPPLE_CAPS = {
+    "cw_pgp": "xtop.xcw_pgp",
+    "cw_pgc": "xtop.xcw_pgc",
+    "cw_isum": "xtop.xslope.xcw_isum",
+    "cw_diode": "xtop.xlevel.xcw_diode",
+    "cw_iout": "xtop.xlevel.xcw_iout",
 }
 
 
-class Bench:
-    """The macro in its fixture, moved from condition to condition by continuation."""
-
-    def __init__(self, ng, work, header, netlist, vdd_ramp):
-        self.ng = ng
-        def deck(ramp_to):
-            source = f"VDD VDD 0 dc {VDD_NOM} ac 1 pwl(0 0 {T_RAMP} {ramp_to})"
-            return lambda extra: fixture.top_deck("Durac bench: durac_top in its fixture", header, netlist,
-                                                  VDD_NOM, source=source, extra=extra)
-        # the power-up ramps to 3.3 V, where the operating points start; the loaded deck's ramp
-        # (the start-up bench's transient) goes to vdd_ramp
-        self.walk = dcwalk.Walker(ng, deck(vdd_ramp), work, deck_pass1=deck(VDD_NOM))
-        self.walk.set_code = fixture.set_code
-        self.walk.set_fraction = fixture.set_pin_fraction
-
-    def start(self):
-        t = time.time()
-        self.walk.codes = dict(fixture.bits("SLOPE", fixture.SLOPE_BITS, UNTRIMMED[0]),
-                               **fixture.bits("LEVEL", fixture.LEVEL_BITS, UNTRIMMED[1]),
-                               **fixture.TEST_MODES["off"])
-        values = self.walk.power_up()
-        self.walk.vdd = VDD_NOM
-        self.walk.load(values)
-        self.walk.solve()
-        print(f"# powered up and loaded in {time.time() - t:.1f} s")
-
-    def set_temp(self, t):
-        self.walk.temp_to(t)
-
-    def set_vdd(self, v):
-        self.walk.vdd_to(v)
-
-    def codes(self, slope=None, level=None, test=None):
-        values = {}
-        if slope is not None:
-            values.update(fixture.bits("SLOPE", fixture.SLOPE_BITS, slope))
-        if level is not None:
-            values.update(fixture.bits("LEVEL", fixture.LEVEL_BITS, level))
-        if test is not None:
-            values.update(fixture.TEST_MODES[test])
-        # code changes are made at 27 C, where they converge from the last solution
-        t = self.walk.temp
-        if any(self.walk.codes.get(k) != v for k, v in values.items()) and t != 27.0:
-            self.walk.temp_to(27.0)
-        self.walk.codes_to(values)
-        if t != self.walk.temp:
-            self.walk.temp_to(t)
-
-    def read(self, what):
-        """A current of the last operating point."""
-        if what == "itest":
-            # VTEST sits between the 1 kOhm and ground: current flows from ITEST into it
-            return float(self.ng.vec("i(vtest)", 1)[0])
-        if what == "iout":
-            return float(self.ng.vec("i(vload)", 1)[0])
-        if what == "idd":
-            return float(-self.ng.vec("i(vdd)", 1)[0])
-        raise ValueError(what)
-
-    def op_read(self, what):
-        """A fresh operating point at the present state, then the current."""
-        self.walk.solve()
-        return self.read(what)
-
-
-def trim_codes(b):
-    """The procedure's three steps on ITEST readings, at 3.3 V; returns (slope, level, readings)."""
-    b.set_vdd(VDD_NOM)
-    # step 1: I_PTAT and I_CTAT on ITEST at the three trim temperatures (one mode at a time,
-    # walked over temperature)
+def trim_codes(m, log=print):
+    """The procedure's three steps on ITEST readings at 3.3 V; returns (slope, level, itest readings)."""
+    # step 1: I_PTAT and I_CTAT on ITEST at the three trim temperatures, each mode one step
     found = {}
+    home = m.snapshot()          # each reading mode starts from the test-off solution
     for mode in ("ptat", "ctat"):
-        b.codes(test=mode)
-        for t in (27.0, -40.0, 105.0):
-            b.set_temp(t)
-            found[(mode, t)] = b.op_read("itest")
-        b.set_temp(27.0)
+        m.restore(home)
+        codes = fixture.pin_levels(UNTRIMMED[0], UNTRIMMED[1], mode)
+        values = m.sweep_temp(codes, VDD_NOM, ["i(vtest)"], name=f"read_{mode}")
+        for t in procedure.T_POINTS:
+            found[(mode, t)] = values[round(t, 6)][0]
     rows = []
-    for t in T_TRIM:
+    for t in procedure.T_POINTS:
         ip, ic = found[("ptat", t)], found[("ctat", t)]
         rows.append((t, ip, ic))
-        print(f"# reading T={t:g} C: I_PTAT={ip * 1e6:.5f} uA, I_CTAT={ic * 1e6:.5f} uA")
-    ip27 = [r[1] for r in rows if r[0] == 27.0][0]
-    ip105 = [r[1] for r in rows if r[0] == 105.0][0]
-    ratio = ip105 / ip27
-    print(f"ip_ratio_105_27 = {ratio:.5f}")
+        log(f"# reading T={t:g} C: I_PTAT={ip * 1e6:.5f} uA, I_CTAT={ic * 1e6:.5f} uA")
+    ratio = found[("ptat", 105.0)] / found[("ptat", 27.0)]
+    log(f"ip_ratio_105_27 = {ratio:.6g}")
     if not 1.2 <= ratio <= 1.3:
         raise SystemExit(f"I_P(105)/I_P(27) = {ratio:.4f} outside 1.2..1.3: the temperature did not move")
 
     # step 2: the slope code from the readings
-    readings = procedure.check_readings(rows)
-    slope = procedure.slope_code(readings)
-    print(f"# slope: best share {slope.k_best:.4f}, predicted deviation {slope.predicted_dev * 100:.3f} %")
+    slope = procedure.slope_code(procedure.check_readings(rows))
+    log(f"# slope: best share {slope.k_best:.4f}, predicted deviation {slope.predicted_dev * 100:.3f} %")
 
-    # step 3: the level code from the output array on ITEST at 27 C
-    b.set_temp(27.0)
-    b.codes(slope=slope.code, test="out")
+    # step 3: the output array on ITEST at 27 C, one step a level code, from the test-off solution
+    m.restore(home)
     itest_at = {}
 
     def read_output(code):
-        b.codes(level=code)
-        itest_at[code] = b.op_read("itest")
-        return itest_at[code]
+        _, (value,), _ = m.op(fixture.pin_levels(slope.code, code, "out"), T_REF, VDD_NOM, ["i(vtest)"],
+                              name=f"level{code}")
+        itest_at[code] = value
+        return value
     level = procedure.level_code(read_output)
-
+    m.restore(home)
     return slope, level, itest_at
 
 
-def over_temperature(b):
-    """IOUT at 3.3 V over the grid: walked down from 27 C to -40 C, then up to 105 C."""
-    b.set_temp(27.0)
-    values = {27.0: b.read("iout")}
-    for t in sorted((t for t in T_GRID if t < 27.0), reverse=True):
-        b.set_temp(float(t))
-        values[float(t)] = b.read("iout")
-    b.set_temp(27.0)
-    for t in sorted(t for t in T_GRID if t > 27.0):
-        b.set_temp(float(t))
-        values[float(t)] = b.read("iout")
-    b.set_temp(27.0)
-    temps = sorted(values)
-    return values, measure.tc_deviation_pct(temps, [values[t] for t in temps])
-
-
-def untrimmed(b):
-    """The untrimmed macro (slope 64, level 128) over temperature, before the trim: printed for
-    the datasheet's untrimmed spread beside the trimmed one."""
-    _, dev = over_temperature(b)
-    print(f"untrimmed_tc_dev_pct = {dev:.6g}", flush=True)
+def ripple(m, codes, t_corner, vdd_corner, i_dc_name="i(vload)"):
+    """Body lines of the line and ripple step, and the figures it prints."""
+    body = [f"dc vdd {VDD_NOM} 3.6 0.05", "wrdata line_up.txt i(vload)",
+            f"dc vdd {VDD_NOM} 3.0 -0.05", "wrdata line_dn.txt i(vload)",
+            f"alter vdd dc={vdd_corner:g}", "op", f"let idc = {i_dc_name}", 'print idc',
+            "ac lin 20 1meg 20meg",
+            "let r1 = mag(i(vload)[0])", "let r20 = mag(i(vload)[19])",
+            'print r1', 'print r20',
+            "let re1 = real(i(vload)[0])", "let im1 = imag(i(vload)[0])",
+            "let re_total = re1", "let im_total = im1", "print re_total", "print im_total",
+            "let gp = mag(v(xtop.pgp)[0] - v(vdd)[0])", "let gc = mag(v(xtop.pgc)[0] - v(vdd)[0])",
+            'let vsg_pgp = gp', 'let vsg_pgc = gc', 'print vsg_pgp', 'print vsg_pgc']
+    for name, inst in RIPPLE_CAPS.items():
+        body += [f"alter @c.{inst}.c1[w]=1e-3", "ac lin 1 1meg 1meg",
+                 "let re1 = real(i(vload))", "let im1 = imag(i(vload))",
+                 f"let re_{name} = re1", f"let im_{name} = im1", f"print re_{name}", f"print im_{name}"]
+    return body
 
 
 def run():
     t0 = time.time()
     header, netlist = fixture.signoff_files()
     vdd_corner, t_corner = fixture.corner()
-    work = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    ng = NgSpice(os.path.join(work, "ngspice_trim.log"))
-    b = Bench(ng, work, header, netlist, VDD_NOM)
-    b.start()
+    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    m = Macro(folder, header, netlist)
     out = {}
-    # untrimmed output, 27 C, at the codes it powered up with (slope 64, level 128)
-    print(f"untrimmed_err_pct = {(b.read('iout') / procedure.TARGET_A - 1) * 100:.6g}", flush=True)
-    untrimmed(b)
 
-    slope, level, itest_at = trim_codes(b)
+    # power-up from zero at the untrimmed codes, 27 C, 3.3 V
+    base = fixture.pin_levels(*UNTRIMMED, "off")
+    m.power_up(base, VDD_NOM, T_REF, T_POWERUP)
+    # untrimmed output at 27 C and over temperature (the datasheet's untrimmed spread)
+    values = m.sweep_temp(base, VDD_NOM, ["i(vload)"], name="untrimmed")
+    temps = sorted(values)
+    out["untrimmed_err_pct"] = (values[T_REF][0] / procedure.TARGET_A - 1) * 100
+    out["untrimmed_tc_dev_pct"] = measure.tc_deviation_pct(temps, [values[t][0] for t in temps], max_step=1.0)
+    print(f"untrimmed_err_pct = {out['untrimmed_err_pct']:.6g}", flush=True)
 
-    # trimmed, test off: the load-diode current at 27 C, 3.3 V
-    b.codes(slope=slope.code, level=level.code, test="off")
-    iout = b.read("iout")
-    idd = b.read("idd")
-    # R9: re-apply the codes and re-read
-    b.codes(slope=slope.code, level=level.code, test="off")
-    again = b.op_read("iout")
-    if abs(again / iout - 1) > 1e-6:
-        raise SystemExit(f"re-applied codes read {again!r} against {iout!r}: the circuit did not hold its state")
+    slope, level, itest_at = trim_codes(m)
+    codes = fixture.pin_levels(slope.code, level.code, "off")
+
+    # trimmed, test off: the load-diode current over temperature at 3.3 V; the state at the
+    # corner's temperature is kept for the line and ripple step
+    keep = t_corner if t_corner in (-40.0, 105.0) else None
+    values = m.sweep_temp(codes, VDD_NOM, ["i(vload)", "-i(vdd)"], keep_state_at=keep, name="trimmed")
+    iout, idd = values[T_REF]
+    temps = sorted(values)
     out["iout_err_pct"] = (iout / procedure.TARGET_A - 1) * 100
+    out["tc_dev_pct"] = measure.tc_deviation_pct(temps, [values[t][0] for t in temps], max_step=1.0)
+    out["tc_cold_pct"] = (values[-40.0][0] / iout - 1) * 100
+    out["tc_hot_pct"] = (values[105.0][0] / iout - 1) * 100
     out["itest_vs_load_pct"] = (itest_at[level.code] / iout - 1) * 100
+    out["idd_op_ua"] = (idd - iout) * 1e6
     out["slope_code"] = slope.code
     out["level_code"] = level.code
     out["iout_27c_ua"] = iout * 1e6
-    out["idd_op_ua"] = (idd - iout) * 1e6
 
-    # over temperature at 3.3 V
-    values, out["tc_dev_pct"] = over_temperature(b)
-    out["tc_cold_pct"] = (values[-40.0] / iout - 1) * 100
-    out["tc_hot_pct"] = (values[105.0] / iout - 1) * 100
-
-    # line at the corner's temperature
-    b.set_temp(t_corner)
-    line = {}
-    for v in sorted(VDD_LINE, reverse=True):
-        if v <= VDD_NOM:
-            b.set_vdd(v)
-            line[v] = b.read("iout")
-    b.set_vdd(VDD_NOM)
-    for v in sorted(VDD_LINE):
-        if v > VDD_NOM:
-            b.set_vdd(v)
-            line[v] = b.read("iout")
-    vs = sorted(line)
-    out["line_pct"] = measure.line_pct(vs, [line[v] for v in vs], VDD_NOM)
-
-    # ripple at the corner's supply and temperature: ac 1 V on VDD
-    b.set_vdd(vdd_corner)
-    i_dc = b.read("iout")
-    b.walk._renode()
-    total = ac_ripple(ng)
-    out["psr_1mhz_pct_per_v"] = measure.ripple_pct_per_v(total[0], i_dc)
-    out["psr_20mhz_pct_per_v"] = measure.ripple_pct_per_v(total[1], i_dc)
-    # gate lines against VDD at 1 MHz (design review R3: each within 0.4 mV per V)
-    ng.analysis("ac lin 1 1meg 1meg", "ac")
-    vdd_ac = ng.vec("v(vdd)", 1)[0]
+    # line (3.0..3.6 V) and ripple (ac 1 V on VDD) at the corner's temperature
+    step, (i_t,), figs = m.op(codes, t_corner, VDD_NOM, ["i(vload)"], ripple(m, codes, t_corner, vdd_corner),
+                              name="line_ripple")
+    up = steps.read_table(os.path.join(folder, "line_up.txt"))
+    dn = steps.read_table(os.path.join(folder, "line_dn.txt"))
+    vs = list(dn[next(iter(dn))])[::-1] + list(up[next(iter(up))])[1:]
+    iv = list(list(dn.values())[1])[::-1] + list(list(up.values())[1])[1:]
+    if len(vs) != 13 or abs(vs[0] - 3.0) > 1e-6 or abs(vs[-1] - 3.6) > 1e-6:
+        raise steps.StepError(f"the supply sweep holds {len(vs)} points from {vs[0]:g} to {vs[-1]:g} V")
+    out["line_pct"] = measure.line_pct(vs, iv, VDD_NOM)
+    i_dc = steps.need(figs, ["idc"], step)[0]
+    r1, r20 = steps.need(figs, ["r1", "r20"], step)
+    out["psr_1mhz_pct_per_v"] = measure.ripple_pct_per_v(r1, i_dc)
+    out["psr_20mhz_pct_per_v"] = measure.ripple_pct_per_v(r20, i_dc)
     for name in ("pgp", "pgc"):
-        out[f"ripple_vsg_{name}_mv_per_v"] = abs(ng.vec(f"v(xtop.{name})", 1)[0] - vdd_ac) * 1e3
-    # contributions at 1 MHz: each wire load's share by removing it (R4); the rest is the gate
-    # lines and the devices' own capacitance
-    rest = total[0]
+        out[f"ripple_vsg_{name}_mv_per_v"] = steps.need(figs, [f"vsg_{name}"], step)[0] * 1e3
+    # the wire loads are removed one after another: each share is the change its removal makes,
+    # and what is left with all of them removed (the gate lines, the devices' own capacitance) is
+    # the rest, so the shares add up to the total as phasors
+    total = complex(*steps.need(figs, ["re_total", "im_total"], step))
+    before = total
     shares = {}
-    for name, path in RIPPLE_CAPS.items():
-        ng.cmd(f"alter c.{path} c=1e-21")
-        without = ac_ripple(ng)[0]
-        ng.cmd(f"alter c.{path} c={CAP_VALUES[name]}")
-        shares[name] = total[0] - without
-        rest -= shares[name]
-    shares["rest"] = rest
+    for name in RIPPLE_CAPS:
+        without = complex(*steps.need(figs, [f"re_{name}", f"im_{name}"], step))
+        shares[name] = before - without
+        before = without
+    shares["rest"] = before
     for name, share in shares.items():
         out[f"ripple_{name}_pct_per_v"] = measure.ripple_pct_per_v(share, i_dc)
     out["ripple_sum_pct_per_v"] = sum(out[f"ripple_{n}_pct_per_v"] for n in shares)
 
+    # R9, R25: the chosen codes read again at 27 C in a process of their own
+    _, (again,), _ = m.op(codes, T_REF, VDD_NOM, ["i(vload)"], name="reread")
+    if abs(again / iout - 1) > REREAD:
+        raise SystemExit(f"the codes read again give {again!r} A against {iout!r} A: over {REREAD:g} apart")
+    out["reread_ppm"] = (again / iout - 1) * 1e6
+
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    print(f"# trim bench time {time.time() - t0:.1f} s")
-    ng.close()
-
-
-CAP_VALUES = {"cw_isum": "12f", "cw_diode": "12f", "cw_iout": "8f"}
-
-
-def ac_ripple(ng):
-    """Output ripple current phasors at 1 MHz and 20 MHz, 1 V ac on VDD."""
-    ng.analysis("ac lin 1 1meg 1meg", "ac")
-    a = ng.vec("i(vload)", 1)[0]
-    ng.analysis("ac lin 1 20meg 20meg", "ac")
-    b = ng.vec("i(vload)", 1)[0]
-    return a, b
+    print(f"# trim bench: {m.n} ngspice steps, {m.seconds:.1f} s in ngspice, {time.time() - t0:.1f} s in all")
 
 
 if __name__ == "__main__":
     try:
         run()
-    except (SpiceError, procedure.TrimError, measure.MeasureError) as exc:
+    except (steps.StepError, procedure.TrimError, measure.MeasureError) as exc:
         print(f"trim bench failed: {exc}", file=sys.stderr)
         sys.exit(1)

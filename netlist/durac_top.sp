@@ -12,7 +12,8 @@ XLEVEL VDD VSS ISUM LEVEL0 LEVEL1 LEVEL2 LEVEL3 LEVEL4 LEVEL5 LEVEL6 LEVEL7 TEST
 + IOUT ITEST durac_level_mirror
 XTEST  VDD VSS PGP PGC VCP TEST_EN TEST_SEL0 TEST_SEL1 ITEST durac_test_sense
 * Wire loads of the gate lines across the macro: estimates, until drawn (about 200 um of
-* minimum-width metal each, ~0.1 fF/um, taken to VSS: the side that spoils the lines' VDD tracking).
-CW_PGP PGP VSS 20f
-CW_PGC PGC VSS 20f
+* minimum-width metal each, ~0.1 fF/um, taken to VSS: the side that spoils the lines' VDD tracking),
+* as kit MIM caps of 20 fF (3.65 um square at 1.5 fF/um2).
+XCW_PGP PGP VSS cap_cmim w=3.65u l=3.65u m=1
+XCW_PGC PGC VSS cap_cmim w=3.65u l=3.65u m=1
 .ends durac_top
