@@ -135,3 +135,22 @@ def loop_margins(freq, loop_gain):
         gm = float("inf")
     return {"ugf_hz": float(ugf), "pm_deg": float(pm), "dc_gain_db": float(db[0]),
             "dc_sign": sign, "gm_db": float(gm)}
+
+
+def crossing(x, y, level):
+    """The x at which y first crosses `level` (either way), by linear interpolation; fails where
+    y never crosses it or crosses it more than once (a switching point must be single)."""
+    x = _array(x, "sweep")
+    y = _array(y, "signal")
+    if x.size != y.size or x.size < 2:
+        raise MeasureError("sweep and signal differ in length or hold under 2 points")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("the sweep is not increasing")
+    above = y > level
+    idx = np.nonzero(above[:-1] != above[1:])[0]
+    if idx.size == 0:
+        raise MeasureError(f"the signal never crosses {level:g}")
+    if idx.size > 1:
+        raise MeasureError(f"the signal crosses {level:g} {idx.size} times")
+    k = idx[0]
+    return float(x[k] + (level - y[k]) / (y[k + 1] - y[k]) * (x[k + 1] - x[k]))

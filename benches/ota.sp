@@ -3,7 +3,7 @@ Durac OTA bench: durac_ota alone, biased as in durac_gen, input common mode 0.7 
 * Bias as in durac_gen: VBN from durac_startup, whose sense lines are held live by stand-ins
 * (PMOS unit diodes at the core currents), so the start-up is released and injects nothing.
 * XOTA: the PTAT OTA as wired, its line load (about 330 unit gates) and its Miller network;
-*   a DC-only servo (1 TOhm into 1 kF, poles far below the first ac point) moves INP until OUT
+*   a DC-only servo (1 MOhm into 1 GF, a pole far below the first ac point) moves INP until OUT
 *   sits at a live gate-line level (VDD - 0.76 V): INP - INN is then the systematic offset, and
 *   the ac run at 1e-4 Hz sees the open loop (A0 as wired).
 * XOTB: the second OTA of durac_gen (same VBN), open loop, for the +-200 mV input sweep (R17):
@@ -26,8 +26,8 @@ RSVD SVD 0 100k
 VINN INN 0 dc 0.7 ac 1
 VSI INPS INP dc 0 ac 0
 BSERVO INPS 0 V = 0.7 - (V(OUTF) - ({vdd} - 0.76))
-RSERVO OUT OUTF 1e12
-CSERVO OUTF 0 1e3
+RSERVO OUT OUTF 1e6
+CSERVO OUTF 0 1e9
 VIDD VDD VDDO 0
 XOTA VDDO 0 INP INN OUT CMP VBN durac_ota
 XCC CMP OUT VDD VDD VDD durac_miller
@@ -41,12 +41,16 @@ VCMB INNB 0 0.7
 VDB INPB INNB 0
 XOTB VDD 0 INPB INNB OUTB CMPB VBN durac_ota
 
+.option rshunt=1e10
+* the live state, for Newton: OUT at the line level, CMP one VSG of M6 below VDD
+.nodeset v(out)={vdd-0.76} v(outf)={vdd-0.76} v(cmp)={vdd-0.57} v(inp)=0.7 v(inps)=0.7
+
 .control
 save all @n.xotb.xmn4a.nsg13_hv_nmos[ids] @n.xotb.xmn4b.nsg13_hv_nmos[ids]
 op
 let vos = (v(inp) - v(inn)) * 1000
 echo "ota_offset_mv = $&vos"
-let idd = -i(vidd) * 1e6
+let idd = i(vidd) * 1e6
 echo "ota_idd_ua = $&idd"
 let vout = v(out)
 echo "ota_out_v = $&vout"

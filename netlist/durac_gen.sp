@@ -1,15 +1,20 @@
-* durac_gen: the PTAT and CTAT generators closed by their error amplifiers.
+* durac_gen: the PTAT and CTAT generators closed by their error amplifiers, with the start-up.
 * Leaves (xschem/): durac_cores, durac_ota (twice, identical), durac_miller, durac_startup.
-* Polarity (design review R1): each OTA's OUT rises with INP; a rising gate line lowers its current.
+* Polarity (R1): each OTA's OUT rises with INP; a rising gate line lowers its current.
 *   PTAT loop: INP=VB (R_PTAT side), INN=VA (Q1): more current raises VB-VA, PGP rises, current falls.
 *   CTAT loop: INP=VR (R_CTAT), INN=VD (Q3): more current raises VR, PGC rises, current falls.
-* Bias (R7): an OTA's tail never hangs on its own output: the PTAT OTA is biased from PGC,
-* the CTAT OTA from PGP. Each loop has its own Miller cap (R2), returned to the VDD-referenced
-* first-stage output CMP so the gate lines follow VDD at high frequency (R3).
+* Bias (R7, R15): both OTAs run from VBN, the start-up's supply-fed reference, which exists before
+* the lines do; no OTA hangs on a gate line, so the generator pair is the only self-biased loop (R14).
+* Start-up (R15, R20, R23): while a line carries under about 6 % of its live unit current, XSTART
+* pulls it down through a limiter, pulls VCP down, and injects about 2 uA into VA (PTAT) or VD
+* (CTAT), so each OTA sees INN above INP and lowers its line instead of fighting the pull; in the
+* live state only leakage flows (picoamps at 105 C). Settling is left to the loops (R19).
+* Each loop has its own Miller cap with an rppd nulling resistor (R2, R18), returned to the
+* VDD-referenced first-stage node CMP so the gate lines follow VDD at high frequency (R3).
 .subckt durac_gen VDD VSS VCP PGP PGC
 XCORES VDD VSS VCP PGP PGC VA VB VD VR durac_cores
-XOTAP  VDD VSS VB VA PGP CMPP PGC durac_ota
-XOTAC  VDD VSS VR VD PGC CMPC PGP durac_ota
-XCC    CMPP PGP CMPC PGC durac_miller
-XSTART VDD VSS PGP PGC VCP durac_startup
+XOTAP  VDD VSS VB VA PGP CMPP VBN durac_ota
+XOTAC  VDD VSS VR VD PGC CMPC VBN durac_ota
+XCC    CMPP PGP CMPC PGC VDD durac_miller
+XSTART VDD VSS PGP PGC VCP VA VD VBN durac_startup
 .ends durac_gen

@@ -200,3 +200,25 @@ def test_loop_post_missing_or_garbled(tmp_path):
     (tmp_path / "loop_ptat.txt").write_text("1 2 3\nx y z\n")
     with pytest.raises(m.MeasureError):
         loop_post.read_return_ratio(str(tmp_path / "loop_ptat.txt"))
+
+
+# --- switching point ---------------------------------------------------------------------------
+def test_crossing_known_answer_both_ways():
+    x = np.linspace(0, 3.3, 331)
+    inv = 3.3 / (1 + np.exp((x - 1.6) / 0.02))            # an inverter switching at 1.6 V
+    assert m.crossing(x, inv, 1.65) == pytest.approx(1.6, abs=2e-3)
+    assert m.crossing(x, 3.3 - inv, 1.65) == pytest.approx(1.6, abs=2e-3)   # a rising output too
+    late = 3.3 / (1 + np.exp((x - 2.4) / 0.02))
+    assert m.crossing(x, late, 1.65) == pytest.approx(2.4, abs=2e-3)        # not a fixed answer
+
+
+def test_crossing_refuses_bad_input():
+    x = np.linspace(0, 3.3, 11)
+    with pytest.raises(m.MeasureError, match="never"):
+        m.crossing(x, np.full(11, 3.3), 1.65)
+    with pytest.raises(m.MeasureError, match="times"):
+        m.crossing(x, np.array([0, 3, 0, 3, 0, 3, 0, 3, 0, 3, 0.0]), 1.65)
+    with pytest.raises(m.MeasureError):
+        m.crossing(x[::-1], np.linspace(0, 3.3, 11), 1.65)
+    with pytest.raises(m.MeasureError):
+        m.crossing(x, np.linspace(0, 3.3, 10), 1.65)

@@ -7,18 +7,18 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 80 -20 80 80 -60 80 -60 -20 {}
-T {@symname} -50 85 0 0 0.25 0.25 {}
-T {@name} -50 -40 0 0 0.25 0.25 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
-L 4 -80 0 -60 0 {}
-T {VDD} -55 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
-L 4 -80 20 -60 20 {}
-T {VSS} -55 14 0 0 0.2 0.2 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=PGP dir=in}
-L 4 -80 40 -60 40 {}
-T {PGP} -55 34 0 0 0.2 0.2 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=VCP dir=out}
-L 4 -80 60 -60 60 {}
-T {VCP} -55 54 0 0 0.2 0.2 {}
+B 4 -100 -20 100 80 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
+L 4 -120 0 -100 0 {}
+T {VDD} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=VSS dir=inout}
+L 4 -120 20 -100 20 {}
+T {VSS} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=PGP dir=in}
+L 4 -120 40 -100 40 {}
+T {PGP} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=VCP dir=out}
+L 4 -120 60 -100 60 {}
+T {VCP} -95 54 0 0 0.2 0.2 {}
+T {@symname} -90 90 0 0 0.25 0.25 {}
+T {@name} -90 -45 0 0 0.25 0.25 {}

@@ -7,10 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -20 100 -20 {}
-L 4 -100 80 100 80 {}
-L 4 -100 -20 -100 80 {}
-L 4 100 -20 100 80 {}
+B 4 -100 -20 100 100 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=CMPP dir=inout}
 L 4 -120 0 -100 0 {}
 T {CMPP} -95 -6 0 0 0.2 0.2 {}
@@ -23,5 +20,8 @@ T {CMPC} -95 34 0 0 0.2 0.2 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=OUTC dir=inout}
 L 4 -120 60 -100 60 {}
 T {OUTC} -95 54 0 0 0.2 0.2 {}
-T {@symname} -90 90 0 0 0.25 0.25 {}
-T {@name} -90 -40 0 0 0.25 0.25 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=VDD dir=inout}
+L 4 -120 80 -100 80 {}
+T {VDD} -95 74 0 0 0.2 0.2 {}
+T {@symname} -90 110 0 0 0.25 0.25 {}
+T {@name} -90 -45 0 0 0.25 0.25 {}

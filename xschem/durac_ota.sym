@@ -7,10 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -20 100 -20 {}
-L 4 -100 140 100 140 {}
-L 4 -100 -20 -100 140 {}
-L 4 100 -20 100 140 {}
+B 4 -100 -20 100 140 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 4 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -29,8 +26,8 @@ T {OUT} -95 74 0 0 0.2 0.2 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=CMP dir=inout}
 L 4 -120 100 -100 100 {}
 T {CMP} -95 94 0 0 0.2 0.2 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=VBP dir=in}
+B 5 -122.5 117.5 -117.5 122.5 {name=VBN dir=in}
 L 4 -120 120 -100 120 {}
-T {VBP} -95 114 0 0 0.2 0.2 {}
+T {VBN} -95 114 0 0 0.2 0.2 {}
 T {@symname} -90 150 0 0 0.25 0.25 {}
-T {@name} -90 -40 0 0 0.25 0.25 {}
+T {@name} -90 -45 0 0 0.25 0.25 {}
