@@ -55,9 +55,10 @@ def pin_levels(slope, level, test):
 
 
 def top_deck(title, header, netlist, codes, body, supply="VDD VDD 0 dc 3.3 ac 1",
-             tester="VTEST NTEST 0 dc 1.0", nodesets=()):
-    """durac_top in its fixture: `codes` is pin_levels(); `body` the .control section's lines."""
-    parents = [os.path.join(ROOT, "netlist", f) for f in PARENTS]
+             tester="VTEST NTEST 0 dc 1.0", nodesets=(), parents=None):
+    """durac_top in its fixture: `codes` is pin_levels(); `body` the .control section's lines;
+    `parents` replaces the parent netlists' paths (the loop bench's probed durac_gen)."""
+    parents = parents or [os.path.join(ROOT, "netlist", f) for f in PARENTS]
     for p in parents:
         if not os.path.isfile(p):
             raise SystemExit(f"missing parent netlist {p}")

@@ -13,6 +13,7 @@ import fixture
 import steps
 
 T_RAMP = 10e-6          # the supply ramp of a power-up
+T_MAXSTEP = 10e-9       # its largest time step (with 20 ns the tt power-up stopped at 10.9 us: docs/failures.md)
 UNTRIMMED = (64, 128)   # slope and level codes before trim (share 1, gain 1/2 + 1/2)
 # the named nodes of the plan (Benches): each generator node and each OTA's first-stage node
 NAMED = ["xtop.xgen.va", "xtop.xgen.vb", "xtop.xgen.vd", "xtop.xgen.vr", "xtop.pgp", "xtop.pgc", "xtop.vcp",
@@ -91,12 +92,15 @@ class Macro:
         self.state, self.where = dict(snap[0]), snap[1]
 
     # -- decks ----------------------------------------------------------------------------
-    def _deck(self, title, codes, body, supply, tester="VTEST NTEST 0 dc 1.0", nodeset=True, vdd=None):
+    def _deck(self, title, codes, body, supply, tester="VTEST NTEST 0 dc 1.0", nodeset=True, vdd=None,
+              parents=None, extra_nodes=None):
         sets = []
         if nodeset and self.state:
-            sets = steps.nodeset_lines(self.state, code_change(self.state, self.where[0], codes, vdd))
+            change = code_change(self.state, self.where[0], codes, vdd)
+            change.update(extra_nodes or {})
+            sets = steps.nodeset_lines(self.state, change)
         return fixture.top_deck(title, self.header, self.netlist, codes, body, supply=supply, tester=tester,
-                                nodesets=sets)
+                                nodesets=sets, parents=parents)
 
     def _run(self, name, deck):
         self.n += 1
@@ -130,7 +134,7 @@ class Macro:
         body = [f"option temp={temp:g}"]
         every = wave + [f"v({n})" for n in names]
         body += [f"save {' '.join(every[i:i + 8])}" for i in range(0, len(every), 8)]
-        body += [f"tran 1n {t_stop:g} 0 20n", f"wrdata {name}_wave.txt {' '.join(wave)}",
+        body += [f"tran 1n {t_stop:g} 0 {T_MAXSTEP:g}", f"wrdata {name}_wave.txt {' '.join(wave)}",
                  "let nl = length(time) - 1"]
         for k, n in enumerate(names):
             body += [f"let e{k} = v({n})[$&nl]", f"print e{k}"]
@@ -170,10 +174,11 @@ class Macro:
         body += [f"let q{i} = {e}" for i, e in enumerate(exprs)] + [f"print q{i}" for i in range(len(exprs))]
         for k, end in enumerate(ends):
             inc = 1 if end > t0 else -1
-            body += [f"dc temp {t0:g} {end:g} {inc}"] + [f"let w{i} = {e}" for i, e in enumerate(exprs)]
-            body += [f"wrdata {step}_sweep{k}.txt {' '.join(f'w{i}' for i in range(len(exprs)))}"]
+            body += [f"dc temp {t0:g} {end:g} {inc}"]
             if keep_state_at is not None and end == keep_state_at:
                 body += [f"wrdata {step}_end{k}.txt all"]
+            body += [f"let w{i} = {e}" for i, e in enumerate(exprs)]
+            body += [f"wrdata {step}_sweep{k}.txt {' '.join(f'w{i}' for i in range(len(exprs)))}"]
         step, figs = self._run(name, self._deck(f"Durac step {step}", codes, body, f"VDD VDD 0 dc {vdd:g} ac 1",
                                                 vdd=vdd))
         out = {}
@@ -196,7 +201,8 @@ class Macro:
             if max(abs(a - b) for a, b in zip(out[round(t0, 6)], at_t0)) > 1e-6 * max(map(abs, at_t0)):
                 raise steps.StepError(f"step {step}: the sweep's first point differs from the operating point at "
                                       f"{t0:g} C: {out[round(t0, 6)]} against {at_t0}")
+        at_start = steps.state_of(steps.read_table(self._path(step, "state")))
+        self.t0_snap = (at_start, (dict(codes), t0, vdd))
         if keep_state_at is None or keep_state_at == t0:
-            self.state = steps.state_of(steps.read_table(self._path(step, "state")))
-            self.where = (dict(codes), t0, vdd)
+            self.state, self.where = dict(at_start), (dict(codes), t0, vdd)
         return out

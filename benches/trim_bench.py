@@ -30,6 +30,7 @@ from macro import UNTRIMMED, Macro  # noqa: E402
 from trim import procedure  # noqa: E402
 
 VDD_NOM = 3.3
+VDD_LINE = [round(3.0 + 0.05 * k, 4) for k in range(13)]   # 3.0 .. 3.6 V
 T_REF = 27.0
 T_POWERUP = 40e-6
 REREAD = 1e-6            # the same codes read in two processes agree within this share (R25)
@@ -85,8 +86,12 @@ def trim_codes(m, log=print):
 
 def ripple(m, codes, t_corner, vdd_corner, i_dc_name="i(vload)"):
     """Body lines of the line and ripple step, and the figures it prints."""
-    body = [f"dc vdd {VDD_NOM} 3.6 0.05", "wrdata line_up.txt i(vload)",
-            f"dc vdd {VDD_NOM} 3.0 -0.05", "wrdata line_dn.txt i(vload)",
+    # the supply points: one Newton operating point each from the step's nodesets (a `dc vdd`
+    # sweep's first point failed at slow_cold, -40 C, where the operating point converges)
+    body = []
+    for k, v in enumerate(VDD_LINE):
+        body += [f"alter vdd dc={v:.4f}", "op", f"let line{k} = i(vload)", f"print line{k}"]
+    body += [
             f"alter vdd dc={vdd_corner:g}", "op", f"let idc = {i_dc_name}", 'print idc',
             "ac lin 20 1meg 20meg",
             "let r1 = mag(i(vload)[0])", "let r20 = mag(i(vload)[19])",
@@ -127,6 +132,7 @@ def run():
     # corner's temperature is kept for the line and ripple step
     keep = t_corner if t_corner in (-40.0, 105.0) else None
     values = m.sweep_temp(codes, VDD_NOM, ["i(vload)", "-i(vdd)"], keep_state_at=keep, name="trimmed")
+    at_27 = m.t0_snap
     iout, idd = values[T_REF]
     temps = sorted(values)
     out["iout_err_pct"] = (iout / procedure.TARGET_A - 1) * 100
@@ -142,12 +148,8 @@ def run():
     # line (3.0..3.6 V) and ripple (ac 1 V on VDD) at the corner's temperature
     step, (i_t,), figs = m.op(codes, t_corner, VDD_NOM, ["i(vload)"], ripple(m, codes, t_corner, vdd_corner),
                               name="line_ripple")
-    up = steps.read_table(os.path.join(folder, "line_up.txt"))
-    dn = steps.read_table(os.path.join(folder, "line_dn.txt"))
-    vs = list(dn[next(iter(dn))])[::-1] + list(up[next(iter(up))])[1:]
-    iv = list(list(dn.values())[1])[::-1] + list(list(up.values())[1])[1:]
-    if len(vs) != 13 or abs(vs[0] - 3.0) > 1e-6 or abs(vs[-1] - 3.6) > 1e-6:
-        raise steps.StepError(f"the supply sweep holds {len(vs)} points from {vs[0]:g} to {vs[-1]:g} V")
+    vs = VDD_LINE
+    iv = steps.need(figs, [f"line{k}" for k in range(len(VDD_LINE))], step)
     out["line_pct"] = measure.line_pct(vs, iv, VDD_NOM)
     i_dc = steps.need(figs, ["idc"], step)[0]
     r1, r20 = steps.need(figs, ["r1", "r20"], step)
@@ -170,7 +172,8 @@ def run():
         out[f"ripple_{name}_pct_per_v"] = measure.ripple_pct_per_v(share, i_dc)
     out["ripple_sum_pct_per_v"] = sum(out[f"ripple_{n}_pct_per_v"] for n in shares)
 
-    # R9, R25: the chosen codes read again at 27 C in a process of their own
+    # R9, R25: the chosen codes read again at 27 C in a process of their own, from the 27 C solution
+    m.restore(at_27)
     _, (again,), _ = m.op(codes, T_REF, VDD_NOM, ["i(vload)"], name="reread")
     if abs(again / iout - 1) > REREAD:
         raise SystemExit(f"the codes read again give {again!r} A against {iout!r} A: over {REREAD:g} apart")

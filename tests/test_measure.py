@@ -155,51 +155,60 @@ def test_margins_no_crossing_fails():
         m.loop_margins([], [])
 
 
-# --- loop bench post-processing ---------------------------------------------------------------
-import loop_post  # noqa: E402
+# --- loop bench: Tian's ratio, the live-state check, the records -------------------------------
+import loop_bench  # noqa: E402
 
 
-def write_loop(path, f, t):
-    np.savetxt(path, np.column_stack([f, t.real, f, t.imag]))
+def write_ratio(folder, name, f, t):
+    (folder / f"{name}.txt").write_text(" frequency {0}_re {0}_im\n".format(name) + "".join(
+        f" {a:.10e} {b.real:.10e} {b.imag:.10e}\n" for a, b in zip(f, t)))
 
 
-def write_op(path, vb_va=0.02, vr_vd=-0.03, iout=10.2):
-    path.write_text(f"vb_va_mv = {vb_va}\nvr_vd_mv = {vr_vd}\niout_ua = {iout}\n")
+def test_tian_recovers_a_known_return_ratio():
+    t = two_pole(1e4, 10.0, 1e6)
+    assert np.allclose(loop_bench.tian(2 * t + 1, 2 * t + 1), t)         # symmetric injection
+    assert np.allclose(loop_bench.tian(t, np.full_like(t, 1e15)), t, rtol=1e-6)   # ideal source side
+    assert not np.allclose(loop_bench.tian(t, t), t)                      # not just the voltage ratio
 
 
-def test_loop_post_known_answer(tmp_path, capsys):
-    write_op(tmp_path / "loop_op.txt")
-    write_loop(tmp_path / "loop_ptat.txt", F, two_pole(1e4, 10.0, 1e6))
-    write_loop(tmp_path / "loop_ctat.txt", F, two_pole(1e4, 10.0, 1e5))
-    loop_post.main(str(tmp_path))
-    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(out["pm_ptat_deg"]) > 80 and 45 < float(out["pm_ctat_deg"]) < 55
-    assert out["dc_sign_ptat"] == "1"
+def test_loop_margins_from_records(tmp_path):
+    tp, tc = two_pole(1e4, 10.0, 1e6), two_pole(1e4, 10.0, 1e5)
+    write_ratio(tmp_path, "tvp", F, 2 * tp + 1)
+    write_ratio(tmp_path, "tip", F, 2 * tp + 1)
+    write_ratio(tmp_path, "tvc", F, 2 * tc + 1)
+    write_ratio(tmp_path, "tic", F, 2 * tc + 1)
+    out = loop_bench.margins(str(tmp_path))
+    assert out["pm_ptat_deg"] > 80 and 45 < out["pm_ctat_deg"] < 55
+    assert out["pm_min_deg"] == out["pm_ctat_deg"] and out["dc_sign_ptat"] == 1
+    # the loops the other way round: the smaller margin is still found
+    write_ratio(tmp_path, "tvp", F, 2 * tc + 1)
+    write_ratio(tmp_path, "tip", F, 2 * tc + 1)
+    write_ratio(tmp_path, "tvc", F, 2 * tp + 1)
+    write_ratio(tmp_path, "tic", F, 2 * tp + 1)
+    out = loop_bench.margins(str(tmp_path))
+    assert out["pm_min_deg"] == out["pm_ptat_deg"] and 45 < out["pm_min_deg"] < 55
 
 
-def test_loop_post_refuses_a_dead_or_unsettled_point(tmp_path):
-    write_loop(tmp_path / "loop_ptat.txt", F, two_pole(1e4, 10.0, 1e6))
-    write_loop(tmp_path / "loop_ctat.txt", F, two_pole(1e4, 10.0, 1e5))
-    write_op(tmp_path / "loop_op.txt", vr_vd=-337.3, iout=0.79)      # a dead reference
+def test_loop_refuses_a_dead_or_unsettled_point():
+    loop_bench.check_live(0.02, -0.03, 10.2)
     with pytest.raises(m.MeasureError, match="not live"):
-        loop_post.main(str(tmp_path))
-    write_op(tmp_path / "loop_op.txt", vr_vd=5.0)                    # loops still settling
+        loop_bench.check_live(0.02, -337.3, 0.79)          # a dead reference
     with pytest.raises(m.MeasureError, match="not live or not settled"):
-        loop_post.main(str(tmp_path))
-    write_op(tmp_path / "loop_op.txt", vr_vd=-5.0)                   # the other sign
+        loop_bench.check_live(0.02, 5.0, 10.0)             # loops still settling
     with pytest.raises(m.MeasureError, match="not live or not settled"):
-        loop_post.main(str(tmp_path))
-
-
-def test_loop_post_missing_or_garbled(tmp_path):
-    with pytest.raises(m.MeasureError, match="missing"):
-        loop_post.main(str(tmp_path))
-    (tmp_path / "loop_op.txt").write_text("vb_va_mv = x\n")
-    with pytest.raises(m.MeasureError, match="garbled"):
-        loop_post.main(str(tmp_path))
-    (tmp_path / "loop_ptat.txt").write_text("1 2 3\nx y z\n")
+        loop_bench.check_live(-5.0, 0.0, 10.0)             # the other loop, the other sign
+    with pytest.raises(m.MeasureError, match="not live"):
+        loop_bench.check_live(0.0, 0.0, 20.5)              # twice the current
     with pytest.raises(m.MeasureError):
-        loop_post.read_return_ratio(str(tmp_path / "loop_ptat.txt"))
+        loop_bench.check_live(float("nan"), 0.0, 10.0)
+
+
+def test_loop_records_missing_or_garbled(tmp_path):
+    with pytest.raises(loop_bench.steps.StepError, match="missing"):
+        loop_bench.margins(str(tmp_path))
+    (tmp_path / "tvp.txt").write_text(" f tvp_re tvp_im\n 1 x 2\n")
+    with pytest.raises(loop_bench.steps.StepError, match="not numbers"):
+        loop_bench.read_ratio(str(tmp_path), "tvp")
 
 
 # --- switching point ---------------------------------------------------------------------------

@@ -1,7 +1,9 @@
 # Durac: design failures met, with cause and fix
 
 Each entry: what failed, where it was seen (block bench or whole-macro bench, corner), the cause,
-and the fix or the state it is left in. Figures name the run that made them.
+and the fix or the state it is left in. Figures name the run that made them. Items 1-13 were met on
+the first circuit; items 14 onwards on the second (the repairs of design review R13-R26), whose
+leaves replaced the first circuit's: where a later item supersedes an earlier one it says so.
 
 ## Error amplifier (durac_ota, durac_miller)
 
@@ -127,3 +129,83 @@ and the fix or the state it is left in. Figures name the run that made them.
    cascodes lose saturation (-18 mV) at ISUM 16 uA (slope code 127) at ff, 105 C. Open.
 13. **IOUT 1 MHz ripple 2.08 %/V** on the mirror bench (stand-in lines, tt), above the 2 %/V share
    of the mirrors. Open, not traced.
+
+## Second circuit: the repairs (R13-R26)
+
+Runs named "scratch" are development decks outside the repository (plain ngspice, the corner's
+models, stand-in lines where named); "trim bench", "start-up bench", "loop bench", "op bench" and
+"pins bench" are the project's benches run through the corner's header, outside signoff, at this
+landing.
+
+### Generator (durac_cores, durac_ota, durac_miller, durac_startup, durac_cascode_bias)
+
+14. **Power-up stopped at 7.4 us; the start-up rested on a nanoamp reference** (R15, items 5g, 5f
+   superseded). Cause: both OTAs were biased from the other loop's gate line, so neither had bias
+   while both lines rode up with VDD on their bypasses. Fix: the OTAs run from VBN, a supply-fed
+   reference in durac_startup (twelve W0.3 L10 PMOS with their gates on VSS into an NMOS diode)
+   that exists before the lines do; no OTA hangs on a gate line (R7 kept).
+15. **VBN stalled at 0.2 V at the end of the ramp** (scratch power-up, tt): a 250 nA reference
+   charging about 5 pF of stacked gates; the start-up was idle until 16 us. Fix: a kick follower
+   (a 0.22 pF MIM carrying its gate up with VDD) charges VBN during the ramp, and the VBN filter is
+   bypassed while the start-up is tripped.
+16. **DC dead state with biased OTAs** (scratch op with rshunt, tt): with VA = VB near 0 V the input
+   pair sits in triode at 0 V and the OTA's output stage sourced 19 uA against a 2.7 uA pull. Fix:
+   while tripped the start-up injects about 2 uA into VA and VD, so each OTA itself lowers its own
+   line; the start-up senses each line's VSG with a 16-finger copy against one reference unit,
+   with hysteresis (two more units while tripped).
+17. **Cross-biased second stage coupled the two lines' ripple** (scratch ac, tt: 4.6 mV/V on the
+   sink's gate node). Fix: the sink on VBN through an RC filter.
+18. **Nulling resistor body on VSS** injected supply ripple into the OTA output (PGC 2.75 mV/V at
+   1 MHz, scratch). Fix: rppd body on VDD (0.67 mV/V); durac_miller gains a port for it.
+19. **Slow load mirror** (two W1 L10 in series: pole near 580 kHz, PGP ripple 1.43 mV/V, scratch).
+   Fix: single W1 L10 loads (0.44 mV/V).
+20. **Fold cascode bias too slow** (1 pF fed by 60 nA held the fold cascodes off about 20 us,
+   scratch power-up). Fix: 4 units and 0.49 pF.
+21. **CTAT gain margin 2.7 dB at -40 C** with a 44 kOhm nulling resistor (scratch loop deck): above
+   the zero the loop gain flattens at beta gm1 Rz. Fix: Rz 22 kOhm and Cc_C 13.5 pF (gain margin
+   8.4 dB or more wherever evaluated; R18).
+22. **Named nodes alone do not give a Newton operating point** (R16; three attempts on the
+   generator with stand-in loads, scratch: a plain op, .nodeset on the nine named nodes at
+   10-digit values, and those with rshunt=1e10, itl1 1000-3000 and gmin or source-stepping
+   options; on the whole macro, op bench: every corner falls back to a transient op). The PTAT
+   loop is the part that does not converge (with VBN fixed the CTAT loop alone converges); even a
+   single PSP diode needs gmin stepping from zero, so the named nodesets are released before the
+   gmin path ends. Open (row op_newton). The benches carry every node from the run's power-up,
+   from which every step converges by Newton in about a second.
+23. **Power-up 'timestep too small' at Q1 at 10.9 us with a 20 ns largest step** (trim bench, tt,
+   whole macro): the waveforms were smooth (the CTAT loop still rising). With a 10 ns largest step
+   it runs through, and so do the same deck with abstol 1e-13, trap, chgtol 1e-16 or reltol 5e-4
+   added. The benches use 10 ns (benches/macro.py, T_MAXSTEP).
+
+### Mirrors and test sense (durac_slope_mirror, durac_level_mirror, durac_test_sense)
+
+24. **Impact ionisation in the level mirror's copy cascode** (scratch, ss, 3.6 V, -40 C): IOUT/ISUM
+   +0.098 %, the copy cascode at VDS 2.45 V. Fix: a second cascode on VB2 (VSS-referred stack), no
+   NMOS above about 1.8 V: +0.004 %.
+25. **IOUT undefined in test mode 1x at cold** (scratch op, slow_cold): with the steering device
+   off, the load diode alone left IOUT floating. Fix: MIOFF pulls IOUT to VSS while the array is on
+   ITEST.
+26. **Steering common gate too weak** (scratch, slow_cold, slope 127): VBL fell to 0.40 V. Fix: the
+   steering pair W4 L0.5 and its bias replica scaled with it; VBL 0.54 V or more, a CMOS pass for
+   the low VBL.
+27. **IOUT ripple 2.05 %/V at 1 MHz from the mirrors** (scratch ac with stand-in lines, tt): wire
+   loads about 1.4 %/V, device parasitics 0.6 %/V. Fix: narrower common-gate and steering devices,
+   0.49 pF bypasses on VBC and VBL, 4 pF from ISUM to VSS (a pole near 1 MHz with the input
+   gates): 1.59 %/V.
+28. **Input pair out of saturation** (scratch, tt): VDS of the level mirror's input device 0.37 V
+   with its cascode bias from W0.5 L10. Fix: W0.4 L10 at about ISUM/4.4: VDS 0.32-0.83 V over
+   corners and ISUM 3-17 uA.
+
+### Benches on the whole macro
+
+29. **A code change from a test-mode solution fails** (trim bench, tt): I_PTAT reading -> I_CTAT
+   reading failed Newton although the changed pins, cascode gates and unit nodes carried their new
+   levels; the same change from the test-off solution converges (1.1 s). Cause not traced. Fix in
+   the bench: every reading mode and the level step start from the test-off solution at 27 C.
+30. **A `dc vdd` sweep's first point failed at slow_cold, -40 C** (trim bench): 'Transient op
+   started', while an `op` from the same nodesets converges by Newton (checked three ways). Fix:
+   the supply points are separate operating points in the step's .control loop.
+31. **Code pins: the pass and the pull-up of a cascode gate conduct together mid-swing** (pins
+   bench, slow_cold, SLOPE0 swept): from SLOPE0 = 1.39 V VCP rises from 1.183 V to 1.235 V while CG0
+   is still at 2.99 V; the core cascodes starve and Newton fails at 1.398 V. A pin held at a middle
+   level makes a static path from VDD into the line. See the next item for the state.
