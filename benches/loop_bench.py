@@ -125,7 +125,7 @@ def run():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     m = Macro(folder, header, netlist)
     codes = fixture.pin_levels(*UNTRIMMED, "off")
-    m.power_up(codes, vdd, temp, 40e-6)
+    m.reach(codes, temp, vdd)
     with open(os.path.join(fixture.ROOT, "netlist", "durac_gen.sp")) as f:
         gen = probed_gen(f.read())
     gen_path = os.path.join(folder, "durac_gen_probed.sp")

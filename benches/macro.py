@@ -7,6 +7,7 @@ and writes its state for the next. A step that fell back to a transient op or di
 refused (steps.StepError). Temperature moves inside a step by `dc temp` in 1 C steps from the
 step's own operating point, so the state at a temperature end comes from that sweep.
 """
+import math
 import os
 
 import fixture
@@ -96,7 +97,12 @@ class Macro:
               parents=None, extra_nodes=None):
         sets = []
         if nodeset and self.state:
-            change = code_change(self.state, self.where[0], codes, vdd)
+            change = {}
+            if vdd is not None and abs(vdd - self.where[2]) > 1e-9:
+                # a supply step: the VDD-referred nodes (above half the old supply) move with it
+                dv = vdd - self.where[2]
+                change = {n: v + dv for n, v in self.state.items() if v > self.where[2] / 2}
+            change.update(code_change(self.state, self.where[0], codes, vdd))
             change.update(extra_nodes or {})
             sets = steps.nodeset_lines(self.state, change)
         return fixture.top_deck(title, self.header, self.netlist, codes, body, supply=supply, tester=tester,
@@ -114,6 +120,30 @@ class Macro:
         return os.path.join(self.folder, f"{name}_{what}.txt")
 
     # -- steps ----------------------------------------------------------------------------
+    def supply_to(self, codes, temp, vdd, step=0.05, prints=("i(vload)",), name="vdd"):
+        """Operating points from the last solution's supply to vdd in steps of at most `step`
+        volts, each a process from the one before (R16); returns {supply: printed values}."""
+        v0 = self.where[2]
+        n = max(1, math.ceil(abs(vdd - v0) / step - 1e-9))
+        out = {}
+        for k in range(1, n + 1):
+            v = round(v0 + (vdd - v0) * k / n, 6)
+            _, values, _ = self.op(codes, temp, v, list(prints), name=f"{name}{v:g}")
+            out[v] = values
+        return out
+
+    def reach(self, codes, temp, vdd, t_ref=27.0, vdd_ref=3.3):
+        """The live state at (temp, vdd): a power-up at t_ref and vdd_ref, then temperature by
+        `dc temp` in 1 C steps and the supply in 0.05 V steps."""
+        self.power_up(codes, vdd_ref, t_ref, 40e-6)
+        if abs(temp - t_ref) > 1e-9:
+            ends = (temp,)
+            self.sweep_temp(codes, vdd_ref, ["i(vload)"], ends=ends, t0=t_ref, keep_state_at=temp, name="to_temp")
+        else:
+            self.op(codes, t_ref, vdd_ref, name="at_ref")
+        if abs(vdd - vdd_ref) > 1e-9:
+            self.supply_to(codes, temp, vdd)
+
     def node_names(self, codes):
         """Every node of the macro in its fixture, from an operating point with the supply at 0 V."""
         step = f"s{self.n + 1:02d}_nodes"

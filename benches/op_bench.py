@@ -1,11 +1,12 @@
 """op bench: the whole macro's operating point at the untrimmed codes (slope 64, level 128, test
 off), at the corner's supply and the run's temperature (-40, 27, 105 C).
 
-Two plain decks after a power-up from zero:
+The state is reached by a power-up from zero at 27 C and 3.3 V, `dc temp` in 1 C steps and the
+supply in 0.05 V steps (benches/macro.py, reach); then two plain decks:
   - named: Newton from .nodeset on the plan's named nodes alone (VA VB VD VR PGP PGC VCP and each
     OTA's CMP), at values written as offsets from VDD; prints op_newton = 1 where Newton converged
     (no transient-op fallback), else 0 (design review R16: where the named nodes suffice);
-  - full: Newton from every node of the powered-up solution; prints the OTA input differences
+  - full: Newton from every node of the solution reached; prints the OTA input differences
     (vb_va_mv, vr_vd_mv, ota_in_max_mv), I_P and I_C (core M1 and M4), IOUT, the bias lines'
     currents (the cascode bias and the OTAs' reference), and the start-up's injection in the live
     state (startup_inj_na: the line pulls, the VCP pull and the injections into VA and VD, summed;
@@ -51,7 +52,13 @@ def run():
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     m = Macro(folder, header, netlist)
     codes = fixture.pin_levels(*UNTRIMMED, "off")
-    wave = m.power_up(codes, vdd, temp, 40e-6)
+    try:
+        m.reach(codes, temp, vdd)
+        reached_ok = True
+    except steps.StepError as exc:
+        print(f"# the state at {temp:g} C, {vdd:g} V was not reached: {exc}")
+        reached_ok = False
+    reached = dict(m.state)          # the last solution reached (the power-up's end at the least)
     supply = f"VDD VDD 0 dc {vdd:g}"
 
     # named nodes alone ({vdd} is the header's corner supply, the deck's too)
@@ -66,17 +73,19 @@ def run():
         newton = 0
     print(f"op_newton = {newton}")
 
-    # every node from the powered-up solution; where Newton fails there, op_full = 0 and the OTA
-    # input differences come from the power-up's end (40 us, a settled transient), so a circuit
-    # that lands in a wrong state still prints the figure that shows it
+    # every node from the solution reached; where Newton fails there, op_full = 0 and the OTA
+    # input differences come from the state reached, so a circuit that lands in a wrong state still
+    # prints the figure that shows it
     exprs = list(PRINTS.values())
     try:
+        if not reached_ok:
+            raise steps.StepError("no state at the run's temperature and supply to start from")
         step, values, _ = m.op(codes, temp, vdd, exprs, name="op_full")
         out = dict(zip(PRINTS, values))
         out["op_full"] = 1
     except steps.StepError as exc:
-        print(f"# every node from the power-up: {exc}")
-        end = {n: wave[f"v({n})"][-1] for n in ("xtop.xgen.va", "xtop.xgen.vb", "xtop.xgen.vd", "xtop.xgen.vr")}
+        print(f"# every node from the solution reached: {exc}")
+        end = reached
         out = {"vb_va_mv": 1000 * (end["xtop.xgen.vb"] - end["xtop.xgen.va"]),
                "vr_vd_mv": 1000 * (end["xtop.xgen.vr"] - end["xtop.xgen.vd"]), "op_full": 0}
     out["ota_in_max_mv"] = max(abs(out["vb_va_mv"]), abs(out["vr_vd_mv"]))

@@ -42,7 +42,7 @@ def run():
     for group, (pin, *_rest) in SWEPT.items():
         if codes[pin]:
             raise SystemExit(f"{pin} is 1 at the untrimmed codes: the sweep expects it at 0")
-    m.power_up(codes, vdd, temp, 40e-6)
+    m.reach(codes, temp, vdd)
     out = {}
     n_expected = int(round(vdd / STEP_V)) + 1
     for group, (pin, inv, cg, line) in SWEPT.items():

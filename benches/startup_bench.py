@@ -8,8 +8,8 @@ with a 1 ns first step (gear, reltol 1e-4 from the header). Prints
   iout_end_err_pct   end value against 10 uA
   idd_ua             VDD current less IOUT, mean of the last 10 us
   slope_code, level_code, and the untrimmed power-up's figures with the prefix untrimmed_
-and exits non-zero when the end value is not within 5 % of 10 uA, so a dead reference never
-reads as settled (design review R9).
+and exits non-zero when the trimmed end value is not within 5 % of 10 uA (the untrimmed one: 30 %),
+so a dead reference never reads as settled (design review R9).
 """
 import os
 import sys
@@ -30,19 +30,22 @@ from trim_bench import T_REF, VDD_NOM, trim_codes  # noqa: E402
 
 T_STOP = 100e-6
 T_MEAN = 10e-6
-DEAD = 0.05
+DEAD = 0.05               # the trimmed output must end within 5 % of 10 uA (R9)
+DEAD_UNTRIMMED = 0.30     # untrimmed, the process spread alone moves it about 7 %: a live check only
 
 
-def figures(wave, label):
-    """settle_us, iout_end_err_pct and idd_ua of a power-up's table."""
+def figures(wave, label, dead=DEAD):
+    """settle_us, iout_end_err_pct and idd_ua of a power-up's table; refuses an end value more than
+    `dead` (a share) from 10 uA."""
     t = np.asarray(wave[next(iter(wave))])
     iout = np.asarray(wave["i(vload)"])
     idd = -np.asarray(wave["i(vdd)"])
     end = iout[-1]
     err = (end / procedure.TARGET_A - 1) * 100
     print(f"{label}iout_end_err_pct = {err:.6g}", flush=True)
-    if abs(err) > DEAD * 100:
-        raise SystemExit(f"IOUT ends at {end * 1e6:.4f} uA, not within 5 % of 10 uA: the reference did not start")
+    if not abs(err) <= dead * 100:
+        raise SystemExit(f"IOUT ends at {end * 1e6:.4f} uA, not within {dead * 100:g} % of 10 uA: "
+                         "the reference did not start")
     settle = measure.settle_time(t, iout, T_RAMP, 0.01)
     last = t >= t[-1] - T_MEAN
     idd_mean = np.trapezoid(idd[last] - iout[last], t[last]) / (t[last][-1] - t[last][0])
@@ -58,7 +61,7 @@ def run():
     m = Macro(folder, header, netlist)
     # the untrimmed power-up at 27 C, 3.3 V: the trim's starting state; printed, judged by nothing
     wave = m.power_up(fixture.pin_levels(*UNTRIMMED, "off"), VDD_NOM, T_REF, T_STOP)
-    figures(wave, "untrimmed_")
+    figures(wave, "untrimmed_", dead=DEAD_UNTRIMMED)
     m.op(fixture.pin_levels(*UNTRIMMED, "off"), T_REF, VDD_NOM, name="untrimmed")
     slope, level, _ = trim_codes(m)
     print(f"slope_code = {slope.code}")

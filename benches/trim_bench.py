@@ -84,16 +84,9 @@ def trim_codes(m, log=print):
     return slope, level, itest_at
 
 
-def ripple(m, codes, t_corner, vdd_corner, i_dc_name="i(vload)"):
-    """Body lines of the line and ripple step, and the figures it prints."""
-    # the supply points: one Newton operating point each from the step's nodesets (a `dc vdd`
-    # sweep's first point failed at slow_cold, -40 C, where the operating point converges)
-    body = []
-    for k, v in enumerate(VDD_LINE):
-        body += [f"alter vdd dc={v:.4f}", "op", f"let line{k} = i(vload)", f"print line{k}"]
-    body += [
-            f"alter vdd dc={vdd_corner:g}", "op", f"let idc = {i_dc_name}", 'print idc',
-            "ac lin 20 1meg 20meg",
+def ripple():
+    """Body lines of the ripple step (after its operating point), and the figures it prints."""
+    body = ["let idc = i(vload)", "print idc", "ac lin 20 1meg 20meg",
             "let r1 = mag(i(vload)[0])", "let r20 = mag(i(vload)[19])",
             'print r1', 'print r20',
             "let re1 = real(i(vload)[0])", "let im1 = imag(i(vload)[0])",
@@ -145,12 +138,27 @@ def run():
     out["level_code"] = level.code
     out["iout_27c_ua"] = iout * 1e6
 
-    # line (3.0..3.6 V) and ripple (ac 1 V on VDD) at the corner's temperature
-    step, (i_t,), figs = m.op(codes, t_corner, VDD_NOM, ["i(vload)"], ripple(m, codes, t_corner, vdd_corner),
-                              name="line_ripple")
-    vs = VDD_LINE
-    iv = steps.need(figs, [f"line{k}" for k in range(len(VDD_LINE))], step)
-    out["line_pct"] = measure.line_pct(vs, iv, VDD_NOM)
+    # line (3.0..3.6 V) at the corner's temperature: the supply in 0.05 V steps, each an operating
+    # point from the one before, down from 3.3 V and up from it
+    if keep is None:
+        m.restore(at_27)
+        if t_corner != T_REF:
+            raise SystemExit(f"corner temperature {t_corner:g} C is neither 27 C nor an end of the grid")
+    at_corner_t = m.snapshot()
+    line = {VDD_NOM: values[t_corner][0]} if t_corner in values else {}
+    chains = {}
+    for end in (min(VDD_LINE), max(VDD_LINE)):
+        m.restore(at_corner_t)
+        for v, (i,) in m.supply_to(codes, t_corner, end, name="line").items():
+            line[v] = i
+        chains[end] = m.snapshot()
+    vs = sorted(line)
+    if len(vs) != len(VDD_LINE) or any(abs(a - b) > 1e-6 for a, b in zip(vs, VDD_LINE)):
+        raise steps.StepError(f"the supply points are {vs}, expected {VDD_LINE}")
+    out["line_pct"] = measure.line_pct(vs, [line[v] for v in vs], VDD_NOM)
+    # ripple: ac 1 V on VDD at the corner's supply and temperature
+    m.restore(chains[vdd_corner] if vdd_corner in chains else at_corner_t)
+    step, (i_t,), figs = m.op(codes, t_corner, vdd_corner, ["i(vload)"], ripple(), name="ripple")
     i_dc = steps.need(figs, ["idc"], step)[0]
     r1, r20 = steps.need(figs, ["r1", "r20"], step)
     out["psr_1mhz_pct_per_v"] = measure.ripple_pct_per_v(r1, i_dc)
