@@ -8,7 +8,15 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlists schematics demo check test signoff pending clean deps
+.PHONY: netlists schematics layout demo check test signoff pending clean deps
+
+# The drawn core (durac_cores, durac_ota, durac_miller) from its Magic script: build/layout/*.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: deps
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/durac_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@for c in durac_cores durac_ota durac_miller; do test -s build/layout/$$c.gds || { echo "no build/layout/$$c.gds"; exit 1; }; done
 
 schematics:
 	$(PYTHON) xschem/gen/draw.py $(CELLS:%=xschem/gen/%.cell)
@@ -17,7 +25,7 @@ schematics:
 deps: build/.deps
 build/.deps:
 	@mkdir -p build
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy==2.4.6 scipy==1.17.1 pytest==9.2.0
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.12
 	@touch $@
 
 netlists: $(NETLISTS)
@@ -47,7 +55,7 @@ pending:
 # The README's test command: the tests, every configuration in signoff/ run whole, then the
 # open items (printed whatever the verdict; the exit status is the verdicts').
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-check: deps netlists
+check: deps netlists layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run $$c || status=1; done; \
 	  echo "== signoff/pending: open items =="; cat signoff/pending; exit $$status

@@ -80,5 +80,8 @@ def top_deck(title, header, netlist, codes, body, supply="VDD VDD 0 dc 3.3 ac 1"
     ]
     lines += [f"R_{p} {p} {'VDD' if codes[p] else '0'} 1k" for p in CODE_PINS]
     lines += list(nodesets)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"] + list(body) + [".endc", ".end"]
+    # every bench refuses an operating point that fell back to ngspice's transient op, so that
+    # fallback is cut to 2 ns: a failed Newton step ends after gmin and source stepping (counted)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "optran 1 1 1 1n 2n 0"] + list(body)
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

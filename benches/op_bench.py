@@ -66,7 +66,7 @@ def run():
     deck = fixture.top_deck("Durac op from the named nodes", header, netlist, codes,
                             [f"option temp={temp:g}", "op", "print i(vload)"], supply=supply, nodesets=sets)
     try:
-        steps.run(folder, "op_named", deck, timeout=300)
+        steps.run(folder, "op_named", deck)
         newton = 1
     except steps.StepError as exc:
         print(f"# named nodes alone: {exc}")
