@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlists schematics layout demo check test signoff pending clean deps
+.PHONY: netlists schematics layout extracted demo check test signoff pending clean deps
 
 # The drawn core (durac_cores, durac_ota, durac_miller) from its Magic script: build/layout/*.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -39,13 +39,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 # The main job: netlists, then the trim bench at tt (codes and figures).
-demo: deps netlists
+demo: deps netlists layout extracted
 	signoff sim signoff/durac.toml trim --corner tt --samples 0
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout extracted
 	signoff run signoff/durac.toml
 
 pending:
@@ -55,7 +55,15 @@ pending:
 # The README's test command: the tests, every configuration in signoff/ run whole, then the
 # open items (printed whatever the verdict; the exit status is the verdicts').
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-check: deps netlists layout
+# The project's extracted view of the drawn core (layout/extracted_view.py): signoff's extraction
+# with the schematic's selft=0 on each npn13G2 and parallel MOS fingers merged
+DRAWN := durac_cores durac_ota durac_miller
+extracted: netlists layout
+	signoff extract layout/extract.toml $(DRAWN)
+	@mkdir -p build/extracted/view
+	for c in $(DRAWN); do $(PYTHON) layout/extracted_view.py build/extracted/$$c.spice build/extracted/view/$$c.spice || exit 1; done
+
+check: deps netlists layout extracted
 	$(PYTHON) -m pytest -q tests
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run $$c || status=1; done; \
 	  echo "== signoff/pending: open items =="; cat signoff/pending; exit $$status

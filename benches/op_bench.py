@@ -7,8 +7,9 @@ supply in 0.05 V steps (benches/macro.py, reach); then two plain decks:
     OTA's CMP), at values written as offsets from VDD; prints op_newton = 1 where Newton converged
     (no transient-op fallback), else 0 (design review R16: where the named nodes suffice);
   - full: Newton from every node of the solution reached; prints the OTA input differences
-    (vb_va_mv, vr_vd_mv, ota_in_max_mv), I_P and I_C (core M1 and M4), IOUT, the bias lines'
-    currents (the cascode bias and the OTAs' reference), and the start-up's injection in the live
+    (vb_va_mv, vr_vd_mv, ota_in_max_mv), I_P and I_C (as the slope mirror's 64-finger PTAT copy
+    and its 64-finger bit 6 read them: the drawn core has no single device to probe), IOUT, the
+    bias lines' currents (the cascode bias and the OTAs' reference), and the start-up's injection in the live
     state (startup_inj_na: the line pulls, the VCP pull and the injections into VA and VD, summed;
     R20). op_full = 1 where that Newton step converged; where it did not, op_full = 0 and only the
     OTA input differences are printed, taken at the power-up's end.
@@ -35,8 +36,8 @@ INJECTION = [START.format("xmkp", "nmos"), START.format("xmkc", "nmos"), START.f
 PRINTS = {
     "vb_va_mv": "1000*(v(xtop.xgen.vb)-v(xtop.xgen.va))",
     "vr_vd_mv": "1000*(v(xtop.xgen.vr)-v(xtop.xgen.vd))",
-    "ip_ua": "1e6*abs(@n.xtop.xgen.xcores.xm1.nsg13_hv_pmos[ids])",
-    "ic_ua": "1e6*abs(@n.xtop.xgen.xcores.xm4.nsg13_hv_pmos[ids])",
+    "ip_ua": "1e6*abs(@n.xtop.xslope.xmpp.nsg13_hv_pmos[ids])",
+    "ic_ua": "1e6*abs(@n.xtop.xslope.xmc6.nsg13_hv_pmos[ids])",
     "iout_ua": "1e6*i(vload)",
     "vcp_line_ua": "1e6*abs(@n.xtop.xcbias.xmb.nsg13_hv_pmos[ids])",
     "vbn_ref_ua": "1e6*abs(@n.xtop.xgen.xstart.xmr12.nsg13_hv_pmos[ids])",
