@@ -46,6 +46,7 @@ def code_change(state, old, new, vdd):
             b = new[pin]
             put(pin.lower(), rail(b))
             put(f"{inst}.{pin.lower()}_b", rail(not b))
+            put(f"{inst}.{pin.lower()}_u", rail(not b))
             put(f"{inst}.{pin.lower()}_t", rail(b))
             put(f"{inst}.cg{k}", state.get(line) if b else vdd)
             put(f"{inst}.{unit}{k}", state.get(on_unit) if b else vdd)
@@ -61,6 +62,8 @@ def code_change(state, old, new, vdd):
         vcp, vbl = state.get("xtop.vcp"), state.get("xtop.xlevel.vbl")
         for node, value in (("selp", rail(selp)), ("selp_b", rail(not selp)), ("selc", rail(selc)),
                             ("selc_b", rail(not selc)), ("tson", rail(tson)), ("tson_b", rail(not tson)),
+                            ("selp_n", rail(not selp)), ("selc_n", rail(not selc)), ("selp_l", rail(selp)),
+                            ("selc_l", rail(selc)), ("tson_u", rail(tson)),
                             ("cgp", vcp if selp else vdd), ("cgc", vcp if selc else vdd)):
             put(f"xtop.xtest.{node}", value)
         put("xtop.xtest.ts", state.get("itest") if (selp or selc) else vdd)

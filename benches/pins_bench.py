@@ -1,16 +1,16 @@
 """pins bench: the switching point of one code pin of each group, on the whole macro (R13, R26).
 
-A power-up from zero at the corner's supply and temperature (untrimmed codes, test off), then one
-plain deck: from the powered-up solution, SLOPE0, LEVEL0 and TEST_EN are each swept in turn from
+The state at the corner's supply and temperature (untrimmed codes, test off; benches/macro.py,
+reach), then one plain deck a pin: from that solution, SLOPE0, LEVEL0 and TEST_EN are each swept in turn from
 VSS to VDD through their 1 kOhm (10 mV steps, `dc` on the pin's source) while the other pins keep
 their levels. Prints, for each group, the pin voltage at which its first inverter's output crosses
 VDD/2 as a share of VDD (sw_slope_frac, sw_level_frac, sw_test_frac), and each switched cascode
 gate's level with the pin at VSS and at VDD (slope_cg_lo_v, slope_cg_hi_v, level_cg_lo_v,
 level_cg_hi_v, test_cg_lo_v, test_cg_hi_v) beside its line (vcp_v, vcl_v).
 
-The sweep passes through pin levels that rail-level drivers never hold: there the pull-up of a
-cascode gate is off and its pass not yet on, and at -40 C the gate floats on femtoamps. The sweep's
-deck therefore carries .option rshunt=1e10 (a path of 100 pA at 1 V), which no other bench uses.
+The sweep passes through pin levels that rail-level drivers never hold: between the two skewed
+switching points of a pin both the pull-up and the pass of a cascode gate are off, and an NMOS
+floor holds the gate a threshold below its line.
 """
 import os
 import sys
@@ -56,7 +56,6 @@ def run():
         if old not in deck:
             raise SystemExit(f"the fixture no longer drives {pin} as '{old}'")
         deck = deck.replace(old, f"R_{pin} {pin} SW_{pin} 1k\nVSW_{pin} SW_{pin} 0 dc 0")
-        deck = deck.replace(".control", ".option rshunt=1e10\n.control", 1)
         _, _, sec = steps.run(folder, f"pins_{group}", deck)
         print(f"# step pins_{group}: {sec:.1f} s")
         table = steps.read_table(os.path.join(folder, f"{group}_sweep.txt"))
