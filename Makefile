@@ -39,7 +39,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 # The main job: netlists, then the trim bench at tt (codes and figures).
-demo: deps netlists layout extracted
+demo: deps netlists
 	signoff sim signoff/durac.toml trim --corner tt --samples 0
 
 test: deps
@@ -52,8 +52,9 @@ pending:
 	@echo "== signoff/pending: open items =="
 	@cat signoff/pending
 
-# The README's test command: the tests, every configuration in signoff/ run whole, then the
-# open items (printed whatever the verdict; the exit status is the verdicts').
+# The README's test command: the tests, every configuration in signoff/ run whole (side by side,
+# each logged to build/signoff-NAME.log and printed after), then the open items (printed whatever
+# the verdict; the exit status is the verdicts').
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The project's extracted view of the drawn core (layout/extracted_view.py): signoff's extraction
 # with the schematic's selft=0 on each npn13G2 and parallel MOS fingers merged
@@ -65,7 +66,11 @@ extracted: netlists layout
 
 check: deps netlists layout extracted
 	$(PYTHON) -m pytest -q tests
-	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run $$c || status=1; done; \
+	@mkdir -p build
+	@pids=""; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  signoff run $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; done; \
+	  status=0; for p in $$pids; do wait $$p || status=1; done; \
+	  for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c =="; cat build/signoff-$$n.log; done; \
 	  echo "== signoff/pending: open items =="; cat signoff/pending; exit $$status
 
 clean:

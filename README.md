@@ -27,7 +27,36 @@ trim the output is to hold ±1.5 % from -40 to 105 C while the supply ripples.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off runs of this landing (`signoff run signoff/durac.toml`, 30.6 min on
+8 cores with its planted fault; `signoff/durac_core.toml`, 9.8 min), schematic view of every cell unless the row says otherwise; each
+trimmed figure comes from the whole macro trimmed by its own procedure on ITEST readings. Worst
+of the runs named; signoff/pending lists every row not met, with its reason.
+
+| figure | limit | value (worst) | run, view |
+|---|---|---|---|
+| function_tt: trimmed output at 27 C, tt | ±0.5 % | -0.196 % (slope 78, level 93) | trim bench, tt, schematic |
+| iout_27c, three corners | ±0.5 % | -0.196 % (tt); slow_cold +0.010 %, fast_hot -0.160 % | trim bench, schematic |
+| iout_27c_mismatch, 20 samples each trimmed | ±0.5 % | +0.212 % (sample 6); -0.189..+0.212 % | trim bench, tt mismatch, schematic |
+| tempco, -40..105 C | 1.0 % | 0.360 % (fast_hot); tt 0.350, slow_cold 0.356 | trim bench, schematic |
+| tempco_mismatch | 1.0 % | 0.507 % (sample 1) | trim bench, tt mismatch, schematic |
+| line_reg, 3.0..3.6 V | 0.5 % | 0.210 % (fast_hot) | trim bench, schematic |
+| psr_1mhz | 3 %/V | 2.06 %/V (slow_cold); tt 1.77, fast_hot 1.00 | trim bench, schematic; extracted core at tt: 8.72 %/V (open) |
+| psr_20mhz (stretch) | 3 %/V | 4.57 %/V (slow_cold); missed at all three corners | trim bench, schematic |
+| pm_ptat, pm_ctat at -40 and 105 C | 55 deg | 84.8 / 95.3 deg over the four runs measured; tt and slow_cold at 105 C not measured (open) | loop bench, schematic |
+| core_loops (durac_core.toml) | 55 deg | 79.9 deg (fast_hot, -40 C) over the four runs measured; tt and slow_cold at 105 C not measured (open) | loop bench (`signoff run signoff/durac_core.toml`), extracted view of the drawn core, other leaves schematic |
+| DRC, LVS of the drawn core | 0 errors, match | 0 errors, match for all three cells | durac_core.toml |
+| settle after a 10 us ramp | 30 us | 9.92 us (fast_hot); tt 8.56, slow_cold 8.47 | start-up bench, trimmed codes, schematic |
+| startup_level | ±2.0 % | -0.66 % (fast_hot) | start-up bench, schematic |
+| idd, trimmed, test off, tt | 90 uA | 81.9 uA | start-up bench, tt, schematic |
+| untrimmed output at 27 C | — | tt +2.28 %, slow_cold -6.42 %, fast_hot +13.08 %; samples -2.61..+8.90 % | trim bench, schematic |
+| untrimmed deviation over -40..105 C | — | tt 1.96 %, slow_cold 2.05 %, fast_hot 1.90 % | trim bench, schematic |
+| OTA gain, fold current, offset sigma | 80 dB, 20 nA, 1.5 mV | 91.4 dB, 52.7 nA; sigma 1.49 mV (20 seeds, OTA deck outside signoff) | ota bench, schematic |
+| start-up injection in the live state | 1 nA | 0.045 nA (fast_hot, 105 C) | op bench, schematic |
+| core area (durac_cores + 2 x durac_ota + durac_miller) | — | 102,391 um2 | durac_core.toml, LVS of the drawn core |
+| model_agree | 0.4 % | not built | — |
+
+The trim bench takes 60-80 s a corner on one core (24 ngspice processes); the CI time is printed at
+the end of `.ci/run`.
 
 ## Pins (durac_top)
 

@@ -207,5 +207,61 @@ landing.
    the supply points are separate operating points in the step's .control loop.
 31. **Code pins: the pass and the pull-up of a cascode gate conduct together mid-swing** (pins
    bench, slow_cold, SLOPE0 swept): from SLOPE0 = 1.39 V VCP rises from 1.183 V to 1.235 V while CG0
-   is still at 2.99 V; the core cascodes starve and Newton fails at 1.398 V. A pin held at a middle
-   level makes a static path from VDD into the line. See the next item for the state.
+   is still at 2.99 V; the core cascodes starve and Newton fails at 1.398 V (at fast_hot VCP rose
+   2.40 -> 3.05 V). A pin held at a middle level made a static path from VDD into the line. Cause:
+   the pass's gate came from the pin's first inverter and the pull-up's from the second. Fix:
+   two first-stage inverters with skewed switching points (the pass side 0.56-0.62 VDD, the pull-up
+   side 0.38-0.40 VDD, cell decks at five corners), the same skew after the test decode, and the
+   level mirror's cross-coupled steering latch replaced by static skewed inverters: the peak
+   current from VDD into a line over a pin sweep fell from 5.4-11.2 uA to the 1 nA floor of the
+   cell decks (outside signoff, stand-in lines).
+32. **Cascode gate floats in the dead band of the skewed drivers** (cell decks): with both switches
+   off the gate fell to 0.15 V under rshunt, and Newton failed at the jump. A PMOS holder clamped
+   from above only. Fix: an NMOS floor (W1 L2, drain on VDD, gate on the line, source on the cascode
+   gate) holds it a threshold below its line; off whenever the pass is on. Open: on the whole macro
+   (pins bench, tt) Newton still fails where the pass turns on (SLOPE0 at 1.31 V in 10 mV steps;
+   the gate node has almost no conductance there), and at slow_cold the sweep's first point fails
+   where the operating point before it converges (as item 30). Rows pin_switch_* stay open.
+
+38. **No Newton operating point at 105 C at tt and slow_cold** (op and loop benches, sign-off run
+   of this landing): `dc temp` carries the live state from 27 C to 105 C (IOUT 10.39 uA at tt,
+   OTA inputs within 0.3 mV), but an `op` at 105 C from that solution diverges to NaN at its first
+   iterations, and so does one from a 60 us power-up at 105 C (tt, 3.3 V: the power-up itself
+   reaches the live state). Without the nodesets of the npn and rppd thermal and substrate nodes
+   it diverges too. At fast_hot (ff, 3.6 V) the same step converges. Not traced; the scratch decks
+   of the generator saw the same at tt 105 C. Open: rows op_full, op_startup_off, pm_ptat and
+   pm_ctat at tt and slow_cold, 105 C (signoff/pending); the trim bench's figures at 105 C come
+   from its `dc temp` sweep and do not need that step.
+
+### Drawn core and its extracted view
+
+33. **signoff's extraction drops the npn13G2's selft=0** (tool): it writes each device with nx only,
+   so the VBIC self-heating node returns and the power-up stops at 5.4 us at -40 C (temperature NaN,
+   'timestep too small' at Q3; loop bench on durac_core.toml, tt). With selft=0 put back the same
+   deck reaches the live state (IOUT 10.22 uA). Fix: the project's extracted view
+   (layout/extracted_view.py, make extracted) puts back the schematic's selft=0; durac_core.toml
+   names it with `extracted`.
+34. **Shorted dummy npn13G2 left the matrix singular** (extracted view, op from the power-up state:
+   'singular matrix' at a dummy's internal collector node, then NaN). Fix: dummies with every
+   terminal on one net are left out of the view, as LVS drops shorted dummies.
+35. **Extracted view per finger: power-up 109 s and a `dc temp` sweep of minutes** (trim bench, tt):
+   signoff extracts each of the core's 512 MOS fingers as a device. Fix: the view merges parallel
+   fingers (the same nets, model, w, l) into one device of ng fingers with their areas summed, as
+   the schematic draws a unit group: power-up 27 s, the trim bench's figures equal to the
+   schematic's within 1e-5 of IOUT at tt.
+36. **Extracted core: 1 MHz supply ripple 8.72 %/V** (trim bench on the extracted view, tt;
+   schematic 1.71): the gate lines follow VDD only within 17.2 mV/V (PGP) and 13.4 mV/V (PGC)
+   against 0.20 and 0.34. Swapping one drawn cell in at a time (ripple deck, tt): drawn cores
+   1.6/1.1 mV/V, drawn OTA 15.5 mV/V on PGP, drawn Miller caps 11.4 mV/V on PGC. Cause: the drawn
+   OTA's first-stage and output routes and the Miller caps' bottom plates and nulling resistors
+   have their parasitic capacitance to the substrate (VSS), which the loops do not cancel at
+   1 MHz; the Miller cell has no substrate tap (its substrate extracts as a floating net). Open:
+   shield those routes and plates with VDD-tied wells, tap the Miller cell. Until then durac.toml
+   judges iout, tempco, psr and the loops on the schematic (signoff/pending).
+37. **Drawing faults met while writing the Magic script** (trial cells; DRC or LVS of signoff): the
+   kit's generators do not place a cell at the box (devices overlapped: place each by its
+   bounding box); NWell 0.6 um round an ntap (1.0 um); via pads under the metal2/metal3 minimum area
+   (0.4 um pads); metal3 space on via stacks (0.6 x 0.3 um pads); rppd written without EXTBlock (the
+   script adds 111/0 over each resistor's pSD); a resistor chain's two ends on one metal3 level
+   (shorted ports: a level each); two generated instances of one name (a piece lost: renamed); a
+   cap_cmim over 30 um is refused by Magic's generator (Cc_C as 4 x 4 equal MIMs).
