@@ -18,7 +18,7 @@ def case(name):
 
 
 def test_figures_known_values():
-    figs = s.figures(case("good.log"))
+    figs = s.figures(case("good_log.txt"))
     assert figs["iout_ua"] == pytest.approx(10.0123)
     assert figs["p0"] == pytest.approx(-4.0e-6)          # the sign is kept
     assert figs["vb_va_mv"] == pytest.approx(0.0125)
@@ -28,17 +28,17 @@ def test_figures_known_values():
 
 def test_need_refuses_missing_figure():
     with pytest.raises(s.StepError, match="printed no iout_end"):
-        s.need(s.figures(case("good.log")), ["iout_end"], "t")
+        s.need(s.figures(case("good_log.txt")), ["iout_end"], "t")
 
 
 def test_good_log_passes_and_fallbacks_are_refused():
-    s.check_log(case("good.log"), "t")
+    s.check_log(case("good_log.txt"), "t")
     with pytest.raises(s.StepError, match="transient op"):
-        s.check_log(case("fallback.log"), "t")
+        s.check_log(case("fallback_log.txt"), "t")
     with pytest.raises(s.StepError, match="timestep too small"):
-        s.check_log(case("stopped.log"), "t")
+        s.check_log(case("stopped_log.txt"), "t")
     with pytest.raises(s.StepError, match="aborted|failed"):
-        s.check_log(case("aborted.log"), "t")
+        s.check_log(case("aborted_log.txt"), "t")
 
 
 def test_table_last_row_and_names():
