@@ -25,7 +25,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 import fixture  # noqa: E402
 import measure  # noqa: E402
 import steps  # noqa: E402
-from macro import UNTRIMMED, Macro  # noqa: E402
+from macro import UNTRIMMED, main, open_run, print_figures  # noqa: E402
 
 OP_BALANCE_MV = 1.0
 OP_IOUT_WINDOW = 0.30
@@ -119,11 +119,8 @@ def read_ratio(folder, name):
 
 
 def run():
-    t0 = time.time()
-    header, netlist = fixture.signoff_files()
-    vdd, temp = fixture.corner()
-    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    m = Macro(folder, header, netlist)
+    m, vdd, temp, t0 = open_run()
+    folder = m.folder
     codes = fixture.pin_levels(*UNTRIMMED, "off")
     m.reach(codes, temp, vdd)
     with open(os.path.join(fixture.ROOT, "netlist", "durac_gen.sp")) as f:
@@ -141,14 +138,9 @@ def run():
     print(f"vb_va_mv = {vb_va:.6g}\nvr_vd_mv = {vr_vd:.6g}\niout_ua = {iout:.6g}")
     check_live(vb_va, vr_vd, iout)
     out = margins(folder)
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    print_figures(out)
     print(f"# loop bench: {m.n + 1} ngspice steps, {time.time() - t0:.1f} s")
 
 
 if __name__ == "__main__":
-    try:
-        run()
-    except (steps.StepError, measure.MeasureError) as exc:
-        print(f"loop bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    main(run, "loop")

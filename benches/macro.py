@@ -239,3 +239,31 @@ class Macro:
         if keep_state_at is None or keep_state_at == t0:
             self.state, self.where = dict(at_start), (dict(codes), t0, vdd)
         return out
+
+
+def open_run():
+    """The run's Macro, its corner supply and temperature and its start time, from signoff's
+    environment ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD, $SIGNOFF_TEMP, $SIGNOFF_DIR)."""
+    import time
+    header, netlist = fixture.signoff_files()
+    vdd, temp = fixture.corner()
+    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    return Macro(folder, header, netlist), vdd, temp, time.time()
+
+
+def print_figures(out):
+    """Each figure as signoff reads it: 'name = value'."""
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+
+
+def main(run, bench):
+    """Run a bench; a refused step, a refused trim or a refused measurement exits non-zero."""
+    import sys
+    import measure
+    from trim import procedure
+    try:
+        run()
+    except (steps.StepError, measure.MeasureError, procedure.TrimError) as exc:
+        print(f"{bench} bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -24,7 +24,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 
 import fixture  # noqa: E402
 import steps  # noqa: E402
-from macro import UNTRIMMED, Macro  # noqa: E402
+from macro import UNTRIMMED, main, open_run, print_figures  # noqa: E402
 
 # named nodes and their values as offsets: (node, expression in vdd)
 NAMED = [("xtop.xgen.va", "0.70"), ("xtop.xgen.vb", "0.70"), ("xtop.xgen.vd", "0.70"), ("xtop.xgen.vr", "0.70"),
@@ -47,11 +47,8 @@ PRINTS = {
 
 
 def run():
-    t0 = time.time()
-    header, netlist = fixture.signoff_files()
-    vdd, temp = fixture.corner()
-    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    m = Macro(folder, header, netlist)
+    m, vdd, temp, t0 = open_run()
+    folder = m.folder
     codes = fixture.pin_levels(*UNTRIMMED, "off")
     try:
         m.reach(codes, temp, vdd)
@@ -64,7 +61,7 @@ def run():
 
     # named nodes alone ({vdd} is the header's corner supply, the deck's too)
     sets = [".nodeset " + " ".join(f"v({n})={{{e}}}" for n, e in NAMED)]
-    deck = fixture.top_deck("Durac op from the named nodes", header, netlist, codes,
+    deck = fixture.top_deck("Durac op from the named nodes", m.header, m.netlist, codes,
                             [f"option temp={temp:g}", "op", "print i(vload)"], supply=supply, nodesets=sets)
     try:
         steps.run(folder, "op_named", deck)
@@ -90,14 +87,9 @@ def run():
         out = {"vb_va_mv": 1000 * (end["xtop.xgen.vb"] - end["xtop.xgen.va"]),
                "vr_vd_mv": 1000 * (end["xtop.xgen.vr"] - end["xtop.xgen.vd"]), "op_full": 0}
     out["ota_in_max_mv"] = max(abs(out["vb_va_mv"]), abs(out["vr_vd_mv"]))
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}")
+    print_figures(out)
     print(f"# op bench: {m.n + 1} ngspice steps, {time.time() - t0:.1f} s")
 
 
 if __name__ == "__main__":
-    try:
-        run()
-    except steps.StepError as exc:
-        print(f"op bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    main(run, "op")

@@ -23,7 +23,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 import fixture  # noqa: E402
 import measure  # noqa: E402
 import steps  # noqa: E402
-from macro import UNTRIMMED, Macro  # noqa: E402
+from macro import UNTRIMMED, main, open_run, print_figures  # noqa: E402
 
 # pin swept, its first inverter's output, the cascode gate it switches, the line that gate takes
 SWEPT = {"slope": ("SLOPE0", "xtop.xslope.slope0_b", "xtop.xslope.cg0", "xtop.vcp"),
@@ -33,11 +33,8 @@ STEP_V = 0.01
 
 
 def run():
-    t0 = time.time()
-    header, netlist = fixture.signoff_files()
-    vdd, temp = fixture.corner()
-    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    m = Macro(folder, header, netlist)
+    m, vdd, temp, t0 = open_run()
+    folder = m.folder
     codes = fixture.pin_levels(*UNTRIMMED, "off")
     for group, (pin, *_rest) in SWEPT.items():
         if codes[pin]:
@@ -67,14 +64,9 @@ def run():
         out[f"{group}_cg_lo_v"] = table["g"][0]
         out[f"{group}_cg_hi_v"] = table["g"][-1]
         out[f"{group}_line_v"] = table["l"][-1]
-    for k, val in out.items():
-        print(f"{k} = {val:.6g}")
+    print_figures(out)
     print(f"# pins bench: {m.n + 3} ngspice steps, {time.time() - t0:.1f} s")
 
 
 if __name__ == "__main__":
-    try:
-        run()
-    except (steps.StepError, measure.MeasureError) as exc:
-        print(f"pins bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    main(run, "pins")

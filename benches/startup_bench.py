@@ -24,7 +24,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 import fixture  # noqa: E402
 import measure  # noqa: E402
 import steps  # noqa: E402
-from macro import T_RAMP, UNTRIMMED, Macro  # noqa: E402
+from macro import T_RAMP, UNTRIMMED, main, open_run  # noqa: E402
 from trim import procedure  # noqa: E402
 from trim_bench import T_REF, VDD_NOM, trim_codes  # noqa: E402
 
@@ -54,11 +54,8 @@ def figures(wave, label, dead=DEAD):
 
 
 def run():
-    t0 = time.time()
-    header, netlist = fixture.signoff_files()
-    vdd_corner, t_corner = fixture.corner()
-    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    m = Macro(folder, header, netlist)
+    m, vdd_corner, t_corner, t0 = open_run()
+    folder = m.folder
     # the untrimmed power-up at 27 C, 3.3 V: the trim's starting state; printed, judged by nothing
     wave = m.power_up(fixture.pin_levels(*UNTRIMMED, "off"), VDD_NOM, T_REF, T_STOP)
     figures(wave, "untrimmed_", dead=DEAD_UNTRIMMED)
@@ -73,8 +70,4 @@ def run():
 
 
 if __name__ == "__main__":
-    try:
-        run()
-    except (steps.StepError, procedure.TrimError, measure.MeasureError) as exc:
-        print(f"startup bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    main(run, "start-up")

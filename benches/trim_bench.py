@@ -26,7 +26,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 import fixture  # noqa: E402
 import measure  # noqa: E402
 import steps  # noqa: E402
-from macro import UNTRIMMED, Macro  # noqa: E402
+from macro import UNTRIMMED, main, open_run, print_figures  # noqa: E402
 from trim import procedure  # noqa: E402
 
 VDD_NOM = 3.3
@@ -101,11 +101,8 @@ def ripple():
 
 
 def run():
-    t0 = time.time()
-    header, netlist = fixture.signoff_files()
-    vdd_corner, t_corner = fixture.corner()
-    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    m = Macro(folder, header, netlist)
+    m, vdd_corner, t_corner, t0 = open_run()
+    folder = m.folder
     out = {}
 
     # power-up from zero at the untrimmed codes, 27 C, 3.3 V
@@ -187,14 +184,9 @@ def run():
         raise SystemExit(f"the codes read again give {again!r} A against {iout!r} A: over {REREAD:g} apart")
     out["reread_ppm"] = (again / iout - 1) * 1e6
 
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    print_figures(out)
     print(f"# trim bench: {m.n} ngspice steps, {m.seconds:.1f} s in ngspice, {time.time() - t0:.1f} s in all")
 
 
 if __name__ == "__main__":
-    try:
-        run()
-    except (steps.StepError, procedure.TrimError, measure.MeasureError) as exc:
-        print(f"trim bench failed: {exc}", file=sys.stderr)
-        sys.exit(1)
+    main(run, "trim")
