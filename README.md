@@ -55,8 +55,10 @@ of the runs named; signoff/pending lists every row not met, with its reason.
 | core area (durac_cores + 2 x durac_ota + durac_miller) | — | 102,391 um2 | durac_core.toml, LVS of the drawn core |
 | model_agree | 0.4 % | not built | — |
 
-The trim bench takes 60-80 s a corner on one core (24 ngspice processes); the CI time is printed at
-the end of `.ci/run`.
+The trim bench takes 60-100 s a corner on one core (24 ngspice processes). `.ci/run` on a clean
+clone with an empty HOME took 2148 s on 8 cores at this landing (both configurations side by side:
+durac.toml's rows 1349 s and its planted fault 787 s), over the 30-minute aim. Runs at the
+crossings (ss at -40 C and 3.6 V, ff at 105 C and 3.0 V) are in docs/crossings.md.
 
 ## Pins (durac_top)
 
