@@ -22,16 +22,22 @@ def _array(x, name, complex_ok=False):
     return a
 
 
+def _record(x, y, xname, n_min):
+    """A record of y against an increasing x: both finite, equal in length, at least n_min points."""
+    x = _array(x, xname)
+    y = _array(y, "signal")
+    if x.size != y.size or x.size < n_min:
+        raise MeasureError(f"{xname} and signal differ in length or hold under {n_min} points")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"the {xname} is not increasing")
+    return x, y
+
+
 def settle_time(t, y, t_start, tol=0.01):
     """Time after t_start of the last exit from a band of +-tol (share) about the end value.
 
     Returns 0 if y never leaves the band after t_start. Needs y's end value to be non-zero."""
-    t = _array(t, "time")
-    y = _array(y, "signal")
-    if t.size != y.size or t.size < 3:
-        raise MeasureError("time and signal differ in length or hold under 3 points")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time is not increasing")
+    t, y = _record(t, y, "time", 3)
     if not t[0] <= t_start < t[-1]:
         raise MeasureError(f"start {t_start} outside the record {t[0]}..{t[-1]}")
     end = y[-1]
@@ -140,12 +146,7 @@ def loop_margins(freq, loop_gain):
 def crossing(x, y, level):
     """The x at which y first crosses `level` (either way), by linear interpolation; fails where
     y never crosses it or crosses it more than once (a switching point must be single)."""
-    x = _array(x, "sweep")
-    y = _array(y, "signal")
-    if x.size != y.size or x.size < 2:
-        raise MeasureError("sweep and signal differ in length or hold under 2 points")
-    if np.any(np.diff(x) <= 0):
-        raise MeasureError("the sweep is not increasing")
+    x, y = _record(x, y, "sweep", 2)
     above = y > level
     idx = np.nonzero(above[:-1] != above[1:])[0]
     if idx.size == 0:
