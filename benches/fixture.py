@@ -54,6 +54,15 @@ def pin_levels(slope, level, test):
     return dict(bits("SLOPE", SLOPE_BITS, slope), **bits("LEVEL", LEVEL_BITS, level), **TEST_MODES[test])
 
 
+# ngspice's operating point: direct Newton, then gmin stepping, then source stepping, then (by
+# default) a transient op. Every bench refuses an operating point taken from that transient, so
+# it is switched off (a step size of 0 deselects it): a failed step ends after its stepping, in
+# counted iterations. NEWTON_ONLY, given after OP_STEPPING in a .control block, leaves direct
+# Newton alone: for the steps whose row asks for Newton itself (op bench).
+OP_STEPPING = "optran 1 1 1 0 2n 0"
+NEWTON_ONLY = "optran 1 0 0 0 2n 0"
+
+
 def top_deck(title, header, netlist, codes, body, supply="VDD VDD 0 dc 3.3 ac 1",
              tester="VTEST NTEST 0 dc 1.0", nodesets=(), parents=None):
     """durac_top in its fixture: `codes` is pin_levels(); `body` the .control section's lines;
@@ -80,8 +89,6 @@ def top_deck(title, header, netlist, codes, body, supply="VDD VDD 0 dc 3.3 ac 1"
     ]
     lines += [f"R_{p} {p} {'VDD' if codes[p] else '0'} 1k" for p in CODE_PINS]
     lines += list(nodesets)
-    # every bench refuses an operating point that fell back to ngspice's transient op, so that
-    # fallback is cut to 2 ns: a failed Newton step ends after gmin and source stepping (counted)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "optran 1 1 1 1n 2n 0"] + list(body)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", OP_STEPPING] + list(body)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -182,13 +182,15 @@ class Macro:
         self.where = (dict(codes), temp, vdd)
         return table
 
-    def op(self, codes, temp, vdd, prints=(), body_after=(), name="op"):
+    def op(self, codes, temp, vdd, prints=(), body_after=(), name="op", newton_only=False):
         """A Newton operating point from the last solution; returns the printed figures.
-        prints: expressions printed as figures p0, p1 ...; body_after: more .control lines."""
+        prints: expressions printed as figures p0, p1 ...; body_after: more .control lines;
+        newton_only: no gmin or source stepping after a failed Newton (fixture.NEWTON_ONLY)."""
         if self.state is None:
             raise steps.StepError("no state to start from: power the macro up first")
         step = f"s{self.n + 1:02d}_{name}"
-        body = [f"option temp={temp:g}", "op", f"wrdata {step}_state.txt all"]
+        body = [fixture.NEWTON_ONLY] if newton_only else []
+        body += [f"option temp={temp:g}", "op", f"wrdata {step}_state.txt all"]
         body += [f"let p{i} = {expr}" for i, expr in enumerate(prints)]
         body += [f"print p{i}" for i in range(len(prints))]
         body += list(body_after)

@@ -2,7 +2,8 @@
 off), at the corner's supply and the run's temperature (-40, 27, 105 C).
 
 The state is reached by a power-up from zero at 27 C and 3.3 V, `dc temp` in 1 C steps and the
-supply in 0.05 V steps (benches/macro.py, reach); then two plain decks:
+supply in 0.05 V steps (benches/macro.py, reach); then two plain decks, each direct Newton alone
+(no gmin or source stepping; a fallback to ngspice's transient op is refused):
   - named: Newton from .nodeset on the plan's named nodes alone (VA VB VD VR PGP PGC VCP and each
     OTA's CMP), at values written as offsets from VDD; prints op_newton = 1 where Newton converged
     (no transient-op fallback), else 0 (design review R16: where the named nodes suffice);
@@ -62,7 +63,8 @@ def run():
     # named nodes alone ({vdd} is the header's corner supply, the deck's too)
     sets = [".nodeset " + " ".join(f"v({n})={{{e}}}" for n, e in NAMED)]
     deck = fixture.top_deck("Durac op from the named nodes", m.header, m.netlist, codes,
-                            [f"option temp={temp:g}", "op", "print i(vload)"], supply=supply, nodesets=sets)
+                            [fixture.NEWTON_ONLY, f"option temp={temp:g}", "op", "print i(vload)"], supply=supply,
+                            nodesets=sets)
     try:
         steps.run(folder, "op_named", deck)
         newton = 1
@@ -78,7 +80,7 @@ def run():
     try:
         if not reached_ok:
             raise steps.StepError("no state at the run's temperature and supply to start from")
-        step, values, _ = m.op(codes, temp, vdd, exprs, name="op_full")
+        step, values, _ = m.op(codes, temp, vdd, exprs, name="op_full", newton_only=True)
         out = dict(zip(PRINTS, values))
         out["op_full"] = 1
     except steps.StepError as exc:

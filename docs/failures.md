@@ -171,7 +171,10 @@ landing.
    loop is the part that does not converge (with VBN fixed the CTAT loop alone converges); even a
    single PSP diode needs gmin stepping from zero, so the named nodesets are released before the
    gmin path ends. Open (row op_newton). The benches carry every node from the run's power-up,
-   from which every step converges by Newton in about a second.
+   from which every step converges by Newton in about a second. The op bench now runs its two
+   rows' steps as direct Newton alone: the one pass of the last landing (slow_cold, 105 C) came
+   by source stepping, so op_newton is 0 at all nine conditions; and a failed step ends in
+   seconds instead of 100-600 s of stepping and transient op.
 23. **Power-up 'timestep too small' at Q1 at 10.9 us with a 20 ns largest step** (trim bench, tt,
    whole macro): the waveforms were smooth (the CTAT loop still rising). With a 10 ns largest step
    it runs through, and so do the same deck with abstol 1e-13, trap, chgtol 1e-16 or reltol 5e-4
@@ -221,17 +224,36 @@ landing.
    gate) holds it a threshold below its line; off whenever the pass is on. Open: on the whole macro
    (pins bench, tt) Newton still fails where the pass turns on (SLOPE0 at 1.31 V in 10 mV steps;
    the gate node has almost no conductance there), and at slow_cold the sweep's first point fails
-   where the operating point before it converges (as item 30). Rows pin_switch_* stay open.
+   where the operating point before it converges (as item 30). Fix in the bench: the pins bench
+   reads each switching point on a slow transient ramp of the pin (20 us up, 20 us down) instead
+   of a `dc` sweep; the gate's capacitance carries it through the dead band. With a 50 ns largest
+   step that transient stopped ('timestep too small' at Q1, tt, falling ramp at 1.30 V, where the
+   pull-up turns on); with the power-up's 10 ns it runs at three corners (runs outside signoff:
+   SLOPE0 and LEVEL0 0.557-0.615 VDD, TEST_EN 0.471-0.498 VDD, the two ramps within 0.0002 VDD).
 
 38. **No Newton operating point at 105 C at tt and slow_cold** (op and loop benches, sign-off run
-   of this landing): `dc temp` carries the live state from 27 C to 105 C (IOUT 10.39 uA at tt,
+   of the last landing): `dc temp` carries the live state from 27 C to 105 C (IOUT 10.39 uA at tt,
    OTA inputs within 0.3 mV), but an `op` at 105 C from that solution diverges to NaN at its first
-   iterations, and so does one from a 60 us power-up at 105 C (tt, 3.3 V: the power-up itself
-   reaches the live state). Without the nodesets of the npn and rppd thermal and substrate nodes
-   it diverges too. At fast_hot (ff, 3.6 V) the same step converges. Not traced; the scratch decks
-   of the generator saw the same at tt 105 C. Open: rows op_full, op_startup_off, pm_ptat and
-   pm_ctat at tt and slow_cold, 105 C (signoff/pending); the trim bench's figures at 105 C come
-   from its `dc temp` sweep and do not need that step.
+   iteration, and so does one from a 60 us power-up at 105 C. Traced to the kit's npn13G2 in
+   ngspice, not to the circuit. Attempts, each recorded here: (1) .nodeset on every node, with and
+   without the npn and rppd thermal and substrate nodes; (2) direct Newton alone, gmin stepping
+   (dynamic, 10 and 50 fixed steps) and source stepping (adaptive, 10 and 40 fixed steps); (3)
+   gshunt 1e-12 and 1e-9, rshunt 1e12, gmin 1e-10, itl1 400, pivtol 1e-20 (scratch decks on the
+   whole macro at tt, 105 C): all fail. Bisecting to the generator, then to durac_cores with fixed
+   lines, then to one device: a single diode-connected npn13G2 (nx=1, selft=0) fed by 0.5-20 uA
+   fails direct Newton ('singular matrix' at its internal collector and base in the first
+   iteration) at 104-125 C with hbt_typ, at 100 C and 107-125 C with hbt_wcs, at 125 C with
+   hbt_bcs, and converges at -40 to 103 C (scratch, one deck a temperature). Cause: ngspice's
+   VBIC starts Newton (its junction initialisation) at Vbe equal to a critical voltage computed
+   from the card's nominal saturation current, not the temperature-scaled one; when hot, that is a
+   forward bias of amperes. A scratch copy of the card with the VBIC instance marked `off` (which
+   starts it at Vbe = 0) converges at 104-125 C, so does the copy with gamm = 0 or tavc = 0; the
+   kit's subcircuit passes no `off`, and the project neither edits nor copies the kit's models.
+   The trim bench's figures at 105 C come from its `dc temp` sweep, whose only initialisation is
+   at 27 C. Open: every analysis that begins with its own operating point at 105 C at tt or
+   slow_cold (op_full, op_startup_off; the loop bench, whose ac needs its operating point; a
+   supply step at those temperatures). Stand-in runs outside signoff (loop bench, this landing's
+   netlists): tt at 102 C pm_ptat 86.0, pm_ctat 95.3 degrees; slow_cold at 102 C 86.7 and 94.2.
 
 ### Drawn core and its extracted view
 
