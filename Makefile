@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlists schematics layout extracted demo check test signoff pending clean deps
+.PHONY: netlists schematics layout extracted picture demo check test signoff pending clean deps
 
 # The drawn core (durac_cores, durac_ota, durac_miller) from its Magic script: build/layout/*.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -56,6 +56,10 @@ pending:
 # each logged to build/signoff-NAME.log and printed after), then the open items (printed whatever
 # the verdict; the exit status is the verdicts').
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The drawn core's picture in docs/ (committed; layout/core_png.py writes it)
+picture: layout
+	klayout -zz -r layout/core_png.py -rd dir=build/layout -rd out=docs/core_layout.png
+
 # The project's extracted view of the drawn core (layout/extracted_view.py): signoff's extraction
 # with the schematic's selft=0 on each npn13G2 and parallel MOS fingers merged
 DRAWN := durac_cores durac_ota durac_miller

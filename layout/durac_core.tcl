@@ -7,7 +7,10 @@
 # Wiring plan, the same in every cell: metal1 device stripes run down to metal2 tracks under
 # each row (one track a net, a via1 where a stripe meets its net); gates rise to metal2 tracks
 # above the row; nets that leave a row climb to vertical metal4 buses at the cell's left edge,
-# where the ports are labelled. Metal5/TopMetal1 belong to the MIM caps.
+# where the ports are labelled. Metal5/TopMetal1 belong to the MIM caps. The lines that must
+# follow VDD at 1 MHz (the first-stage node CMP, the loads' DA, the bias VBP, the outputs and the
+# Miller plates) lie over VDD wells with VDD metal beside them, apart from the nets that follow
+# VSS or the inputs (docs/failures.md, item 36).
 
 # ---- sizes: one place to follow the leaf netlists (build/xschem/CELL.spice) ----
 # unit fingers: width, length, and how a branch of 64 is cut into pieces for the centroid rows
@@ -25,14 +28,19 @@ set CBYP_W 26.0 ;# bypass MIM, each of XCBP and XCBC is 2 of these (m=2)
 set CBYP_M 2
 # durac_ota, row by row; a piece: name finger-W L fingers drain gate source. A device cut into
 # pieces (MN7 into 3 x 20 + 4 fingers, M1A/M1B into 2 x 1 finger) is one device again after the
-# parallel merge. PMOS row P1 sits in the VDD well, P2 (the input pair, A B B A) in the TAIL well.
-set OTA_P1 {
-    {m6    10 0.5 40 OUT CMP VDD}
-    {mpb   1 10 2 VBP VBP VDD}
+# parallel merge. PMOS rows P0 and P1 sit in the VDD well, P2 (the input pair, A B B A) in the
+# TAIL well.
+# P0 holds the two sources whose drains do not follow VDD (TAIL, VCN); P1 only nets that follow
+# VDD, the loads beside M6 so that CMP and DA stay short.
+set OTA_P0 {
     {mt    1 10 4 TAIL VBP VDD}
     {mpc   1 10 4 VCN VBP VDD}
+}
+set OTA_P1 {
+    {m6    10 0.5 40 OUT CMP VDD}
     {mp5a  1 10 1 CMP DA VDD}
     {mp5b  1 10 1 DA DA VDD}
+    {mpb   1 10 2 VBP VBP VDD}
 }
 set OTA_P2 {
     {m1a0 10 5 1 FA INP TAIL}
@@ -54,6 +62,7 @@ set N_RZ 5 ;# nulling resistor segments per loop (durac_miller)
 set CCP_W 30.0 ;# PTAT Miller cap side: one MIM
 set CCC_W 95.0 ;# CTAT Miller cap side: drawn as N x N equal MIMs of the same area,
 set CCC_N [expr {int(ceil($CCC_W / 30.0))}] ;# N the fewest that keep a MIM within the generator's 30 um
+set MILLER_WELL 1.0 ;# the Miller cell's VDD well beyond its drawing
 
 set PDK $::env(PDK_ROOT)
 set OUT build/layout
@@ -87,11 +96,22 @@ proc stack {from to x y} {
 }
 
 # ---- buses: each net that leaves a row has one vertical metal4 line at the left ----
-proc buses {nets x0} {
+# wellfrom, wellto: the buses from the one net to the other (or the last; VDD first among them:
+# the lines that follow VDD) lie over one n-well on VDD (drawbuses draws it, tied at its foot),
+# so that they see VDD under them, not the substrate; a VDD row well reaches left to it
+# (::wellx2, its right edge). The other buses lie right of it, nearer the rows, so that their
+# lines do not cross the well.
+proc buses {nets x0 {wellfrom ""} {wellto ""}} {
     global busx busy
     array unset busx; array unset busy
+    unset -nocomplain ::wellx1 ::wellx2
     set x $x0
-    foreach n $nets {set busx($n) $x; set busy($n) {}; set x [expr {$x + 1.2}]} ;# 0.5 wide, 1.2 pitch
+    foreach n $nets {
+        if {$n eq $wellfrom} {set ::wellx1 [expr {$x - 0.75}]}
+        if {$n eq $wellto} {set ::wellx2 [expr {$x + 0.75}]}
+        set busx($n) $x; set busy($n) {}; set x [expr {$x + 1.2}] ;# 0.5 wide, 1.2 pitch
+    }
+    if {$wellfrom ne "" && $wellto eq ""} {set ::wellx2 [expr {$x - 1.2 + 0.75}]}
     return $x
 }
 # a wire on metal$m at height y from x to the net's bus, with the stack down/up to metal4
@@ -102,9 +122,31 @@ proc tobus {net m y x {w 0.3}} {
     if {$m < 4} {stack $m 4 $bx $y} else {via via4 metal4 metal5 $bx $y}
     lappend busy($net) $y
 }
+# an n-well tie strip (n+ in the well, 0.6 high) from x1 to x2 at y, with its metal1
+proc ntap {x1 y x2} {
+    rect nsd $x1 $y $x2 [expr {$y + 0.6}]
+    rect nsc [expr {$x1 + 0.12}] [expr {$y + 0.22}] [expr {$x2 - 0.12}] [expr {$y + 0.38}]
+    rect metal1 [expr {$x1 + 0.05}] [expr {$y + 0.15}] [expr {$x2 - 0.05}] [expr {$y + 0.45}]
+}
+# A VDD well strip under an NMOS row's lowest tracks (those of the lines that follow VDD), tied
+# by an n+ strip under them; the strip keeps 1.3 um from the tie of the row below.
+proc row_shield {x1 y0 x2 ytop} {
+    rect nwell $x1 [expr {$y0 - 1.7}] $x2 $ytop
+    ntap [expr {$x1 + 0.7}] [expr {$y0 - 1.1}] [expr {$x2 - 0.7}]
+    tobus VDD 1 [expr {$y0 - 0.8}] [expr {$x1 + 0.75}]
+}
 # draw the buses; label the ports on them in port order
 proc drawbuses {ports} {
     global busx busy
+    if {[info exists ::wellx2]} {
+        set all {}
+        foreach n [array names busy] {lappend all {*}$busy($n)}
+        set y1 [expr {[tcl::mathfunc::min {*}$all] - 1.0}]
+        set y2 [expr {[tcl::mathfunc::max {*}$all] + 1.0}]
+        rect nwell $::wellx1 [expr {$y1 - 1.4}] $::wellx2 $y2
+        ntap [expr {$::wellx1 + 0.65}] [expr {$y1 - 0.7}] [expr {$::wellx2 - 0.65}]
+        tobus VDD 1 [expr {$y1 - 0.4}] [expr {$::wellx1 + 0.7}]
+    }
     foreach n [array names busx] {
         if {[llength $busy($n)] == 0} continue
         set y1 [expr {[tcl::mathfunc::min {*}$busy($n)] - 0.4}]
@@ -153,14 +195,33 @@ proc place {name x y} {
 # gap: between pieces (1.0 keeps ThickGateOx edges apart; NMOS rows pass 2.0, as their oxide
 # overhangs the generated cell); rowgap: from the row's tie to the next row (2.0 where the next
 # well is on another net, 1.0 between rows of one VDD well net or of NMOS).
-proc mosrow {kind x0 y0 pieces tapnet {gap 1.0} {rowgap 2.0}} {
+# A line that must follow VDD (CMP, DA, VBP, OUT, the gate lines) should see VDD round it, not
+# the substrate: a VDD well under it, and metal beside it on its own layer (an edge with no
+# neighbour gives part of its fringe to the substrate, well or no well under it, in Magic's
+# extraction); the lines that do not follow VDD (TAIL, the fold nodes) should not see VDD.
+# order: the source/drain tracks bottom to top (the rest follow in piece order); a net of the
+# order that no piece uses is a guard track on that net over the row's length (a supply between
+# the two kinds of line); NET+tag is a guard on NET as long as the track under it (over it, for
+# the lowest). gguard: VDD guard tracks below and above the gate tracks. shield: in a PMOS row,
+# the track from which the row's well reaches down under the tracks ("*": all of them); in an
+# NMOS row, the track up to which a VDD well strip lies under the tracks (row_shield; the row
+# needs 2 um more room under it).
+proc mosrow {kind x0 y0 pieces tapnet {gap 1.0} {rowgap 2.0} {order {}} {shield ""} {gguard 0}} {
     global DX0 DY0 busx
     set below {}; set above {}
+    set guards {}
+    foreach n $order {
+        set used 0
+        foreach pc $pieces {if {$n eq [lindex $pc 4] || $n eq [lindex $pc 6]} {set used 1}}
+        if {!$used} {lappend guards $n} ;# a guard: a track on that net over the row's length
+        lappend below $n
+    }
     foreach pc $pieces {
         lassign $pc nm w l nf d gt s
         foreach n [list $d $s] {if {$n ni $below} {lappend below $n}}
         if {$gt ni $above} {lappend above $gt}
     }
+    if {$gguard} {set above [concat VDD+g0 $above VDD+g1]; lappend guards VDD+g0 VDD+g1}
     foreach n $above {
         if {$n in $below && ![info exists busx($n)]} {error "$n is a gate and a source/drain in one row: give it a bus"}
     }
@@ -178,6 +239,7 @@ proc mosrow {kind x0 y0 pieces tapnet {gap 1.0} {rowgap 2.0}} {
     set xend [expr {$x - $gap}]
     # tracks: x span of each net's users
     foreach n [concat $below $above] {set lo($n) 1e9; set hi($n) -1e9}
+    foreach n $guards {set lo($n) $x0; set hi($n) $xend}
     set ygate0 [expr {$ydev + $hmax + 0.55}]
     foreach pl $placed {
         lassign $pl xp nf l w d gt s
@@ -200,15 +262,25 @@ proc mosrow {kind x0 y0 pieces tapnet {gap 1.0} {rowgap 2.0}} {
         via via1 metal1 metal2 $xg $yg
         set lo($gt) [expr {min($lo($gt), $xg)}]; set hi($gt) [expr {max($hi($gt), $xg)}]
     }
+    # a track named NET+tag is a guard on NET, as long as the track it guards: the one under it,
+    # or over it for the lowest
+    foreach n $below {
+        if {[string first + $n] < 0} continue
+        set i [lsearch $below $n]
+        set nb [lindex $below [expr {$i > 0 ? $i - 1 : 1}]]
+        set lo($n) $lo($nb); set hi($n) $hi($nb)
+    }
     foreach n $below {
         set yt [expr {$y0 + 0.3 + [lsearch $below $n] * $pitch}]
         set x2 [expr {$hi($n) + 0.2}]
-        if {[info exists busx($n)]} {tobus $n 2 $yt $x2} else {rect metal2 [expr {$lo($n) - 0.2}] [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]}
+        set bn [lindex [split $n +] 0]
+        if {[info exists busx($bn)]} {tobus $bn 2 $yt $x2} else {rect metal2 [expr {$lo($n) - 0.2}] [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]}
     }
     foreach n $above {
         set yt [expr {$ygate0 + [lsearch $above $n] * $pitch}]
         set x2 [expr {$hi($n) + 0.2}]
-        if {[info exists busx($n)]} {tobus $n 2 $yt $x2} else {rect metal2 [expr {$lo($n) - 0.2}] [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]}
+        set bn [lindex [split $n +] 0]
+        if {[info exists busx($bn)]} {tobus $bn 2 $yt $x2} else {rect metal2 [expr {$lo($n) - 0.2}] [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]}
     }
     # tap strip over the row's length
     set yt [expr {$ygate0 + [llength $above] * $pitch + 0.5}]
@@ -218,8 +290,18 @@ proc mosrow {kind x0 y0 pieces tapnet {gap 1.0} {rowgap 2.0}} {
     rect metal1 [expr {$x0 + 0.05}] [expr {$yt + 0.1}] [expr {$xend - 0.05}] [expr {$yt + 0.4}]
     tobus $tapnet 1 [expr {$yt + 0.25}] [expr {$x0 + 0.1}]
     set top [expr {$yt + 0.5}]
-    # one well a row, 1 um round its tie (NW.e1 asks 0.62 in thick oxide)
-    if {$kind eq "pmos"} {rect nwell [expr {$x0 - 1.0}] $ydev [expr {$xend + 1.0}] [expr {$top + 1.0}]}
+    # one well a row, 1 um round its tie (NW.e1 asks 0.62 in thick oxide); with a shield, down
+    # under the tracks from the shield's track
+    set ys $ydev
+    if {$shield eq "*"} {set shield [lindex $below 0]}
+    if {$shield ne ""} {set ys [expr {$y0 + 0.3 + [lsearch $below $shield] * $pitch - 0.45}]}
+    set xw [expr {$x0 - 1.0}]
+    if {$tapnet eq "VDD" && [info exists ::wellx2]} {set xw [expr {$::wellx2 - 0.1}]} ;# one well with the buses'
+    if {$kind eq "pmos"} {rect nwell $xw $ys [expr {$xend + 1.0}] [expr {$top + 1.0}]}
+    if {$kind eq "nmos" && $shield ne ""} {
+        if {[info exists ::wellx2]} {set xw [expr {$::wellx2 - 0.1}]} ;# one well with the buses'
+        row_shield $xw $y0 [expr {max($hi($shield), $x0) + 1.0}] [expr {$y0 + 0.3 + [lsearch $below $shield] * $pitch + 0.45}]
+    }
     return [expr {$top + $rowgap}]
 }
 
@@ -322,7 +404,15 @@ proc chain {pos lev start slev end elev} {
 # ---- MIM caps from the kit generator, nx x ny equal ones a net pair: one metal5 plate under
 # them all (bottom), TopMetal1 bars between their top plates; the top leaves on TopMetal1 to a
 # TopVia1 left of the plate, the bottom on metal5, each to its bus ----
-proc mim {name w nx ny x y top bot {gap 3.0}} {
+# shield (top on VDD): a VDD well under the caps, tied under the top's TopVia1, and a metal4
+# strip on VDD under the bottom's metal5 lead, from the buses' right edge, so that the bottom
+# plate and its lead see VDD under them, not the substrate.
+# guard (durac_miller): a VDD ring round the caps on metal5 (round the bottom plate, open where
+# the bottom's lead leaves) and on TopMetal1 (round the top plates, open where the top's lead
+# leaves), joined by TopVia1 along the bottom side and led to the VDD bus: the plates' edges
+# then face VDD beside them, not the substrate far off (Magic gives each edge's far fringe to
+# the substrate, which no well under it takes); VDD lines beside the top's metal5 lead.
+proc mim {name w nx ny x y top bot {gap 3.0} {shield 0} {guard 0}} {
     set p [sg13g2::cap_cmim_defaults]
     dict set p w $w; dict set p l $w; dict set p doports 0
     for {set j 0} {$j < $ny} {incr j} {
@@ -336,7 +426,9 @@ proc mim {name w nx ny x y top bot {gap 3.0}} {
     set x2 [expr {$x + $nx * $cw + ($nx - 1) * $gap}]
     set y2 [expr {$y + $ny * $ch + ($ny - 1) * $gap}]
     rect metal5 $x $y $x2 $y2
-    # TopMetal1 bars across the gaps, through the plates' middles
+    # TopMetal1 bars across the gaps, through the plates' middles; with a guard one TopMetal1
+    # plate over them all (the gaps' plate edges would face only their own net)
+    if {$guard} {rect metal6 [expr {$x + 0.8}] [expr {$y + 0.8}] [expr {$x2 - 0.8}] [expr {$y2 - 0.8}]}
     for {set j 0} {$j < $ny} {incr j} {
         set yc [expr {$y + $j * ($ch + $gap) + $ch / 2.0}]
         rect metal6 [expr {$x + 1.0}] [expr {$yc - 1.0}] [expr {$x2 - 1.0}] [expr {$yc + 1.0}]
@@ -347,11 +439,40 @@ proc mim {name w nx ny x y top bot {gap 3.0}} {
     }
     tobus $bot 5 [expr {$y + 1.5}] [expr {$x + 1.0}] 1.0
     set yt [expr {$y + $ch / 2.0}]
-    set xv [expr {$x - 2.5}]
+    set xv [expr {$x - ($guard ? 3.5 : 2.5)}]
     rect metal6 [expr {$xv - 0.9}] [expr {$yt - 1.0}] [expr {$x + 3.0}] [expr {$yt + 1.0}]
     rect via5 [expr {$xv - 0.31}] [expr {$yt - 0.31}] [expr {$xv + 0.31}] [expr {$yt + 0.31}]
     rect metal5 [expr {$xv - 0.5}] [expr {$yt - 0.5}] [expr {$xv + 0.5}] [expr {$yt + 0.5}]
     tobus $top 5 $yt $xv 1.0
+    if {$shield} {
+        global busx
+        rect nwell [expr {$x - 4.0}] [expr {$y - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+        rect nsd [expr {$xv - 0.5}] [expr {$yt - 0.5}] [expr {$xv + 0.5}] [expr {$yt + 0.5}]
+        rect nsc [expr {$xv - 0.3}] [expr {$yt - 0.3}] [expr {$xv + 0.3}] [expr {$yt + 0.3}]
+        rect metal1 [expr {$xv - 0.45}] [expr {$yt - 0.45}] [expr {$xv + 0.45}] [expr {$yt + 0.45}]
+        stack 1 5 $xv $yt
+        set yb [expr {$y + 1.5}]
+        set xb [tcl::mathfunc::max {*}[lmap n [array names busx] {set busx($n)}]] ;# right of the buses
+        rect metal4 [expr {$xb + 0.75}] [expr {$yb - 0.9}] [expr {$xv + 0.5}] [expr {$yb + 0.9}]
+        rect metal4 [expr {$xv - 0.5}] [expr {$yb - 0.9}] [expr {$xv + 0.5}] [expr {$yt + 0.5}]
+    }
+    if {$guard} {
+        set yb [expr {$y + 1.5}]
+        ring metal5 [expr {$x - 2.0}] [expr {$y - 2.6}] [expr {$x2 + 2.0}] [expr {$y2 + 2.0}] 1.4 \
+            [list [expr {$yb - 1.1}] [expr {$yb + 1.1}]]
+        ring metal6 [expr {$x - 3.0}] [expr {$y - 3.0}] [expr {$x2 + 3.0}] [expr {$y2 + 3.0}] 2.0 \
+            [list [expr {$yt - 2.7}] [expr {$yt + 2.7}]]
+        for {set xx [expr {$x + 2.0}]} {$xx < $x2 - 1.0} {set xx [expr {$xx + 10.0}]} {
+            rect via5 [expr {$xx - 0.31}] [expr {$y - 1.8 - 0.31}] [expr {$xx + 0.31}] [expr {$y - 1.8 + 0.31}]
+        }
+        tobus VDD 5 [expr {$y - 1.8}] [expr {$x - 1.5}] 0.8
+        # VDD lines beside the top's metal5 lead, from its bus to the ring
+        global busx
+        foreach sg {-1 1} {
+            set yg [expr {$yt + $sg * 1.3}]
+            rect metal5 [expr {$busx($top) - 0.6}] [expr {$yg - 0.3}] [expr {$x - 1.9}] [expr {$yg + 0.3}]
+        }
+    }
     return [list $x2 $y2]
 }
 
@@ -377,7 +498,9 @@ proc durac_cores {} {
     global CORE_W CORE_L CASC_L CORE_NF CORE_ROWS CASC_ROWS RSEG_W RSEG_L N_RPTAT N_RCTAT CBYP_W CBYP_M
     cellname create durac_cores; load durac_cores
     set ports {VDD VSS VCP PGP PGC VA VB VD VR}
-    set x0 [expr {[buses [concat $ports N1 N2 N3 N4 VQ2] 0.5] + 2.0}]
+    # buses: VDD and the lines that follow it, over the buses' VDD well, then the nets of the
+    # npn side
+    set x0 [expr {[buses {VDD VCP N1 N2 N3 N4 PGC PGP VSS VQ2 VA VB VD VR} 0.5 VDD PGP] + 3.0}]
     # npn array: Q1 (VA) in the centre, the eight Q2 units (VQ2) round it, Q3 (VD) two columns off
     set grid {
         {- -   -   -   - -  -}
@@ -400,11 +523,13 @@ proc durac_cores {} {
     set y [expr {$y + 5.0}]
     # bypass MIMs beside the npn array and the resistors: PGP-VDD and PGC-VDD, CBYP_M units each
     set xc [expr {max($x, $xr) + 8.0}]
-    lassign [mim cbp $CBYP_W $CBYP_M 1 $xc 2.0 VDD PGP] x yc
-    lassign [mim cbc $CBYP_W $CBYP_M 1 $xc [expr {$yc + 4.0}] VDD PGC] x yc
+    lassign [mim cbp $CBYP_W $CBYP_M 1 $xc 2.0 VDD PGP 3.0 1] x yc
+    lassign [mim cbc $CBYP_W $CBYP_M 1 $xc [expr {$yc + 4.0}] VDD PGC 3.0 1] x yc
     set y [expr {max($y, $yc + 3.0)}]
     # cascode rows then core rows: four branches A..D (M1..M4), each row A B C D D C B A in
-    # turn rotated, so every branch has the same centroid in x and y
+    # turn rotated, so every branch has the same centroid in x and y. A cascode row's tracks:
+    # the drains (the OTA inputs, VR the highest impedance next to the guard, away from the well
+    # of the row under it), a VSS guard, then the sources over the row's VDD well.
     set pat {{A B C D D C B A} {C D A B B A D C} {B A D C C D A B} {D C B A A B C D}}
     array set cas {A {VA VCP N1} B {VB VCP N2} C {VD VCP N3} D {VR VCP N4}}
     array set core {A {N1 PGP VDD} B {N2 PGP VDD} C {N3 PGP VDD} D {N4 PGC VDD}}
@@ -413,13 +538,13 @@ proc durac_cores {} {
     for {set r 0} {$r < $CASC_ROWS} {incr r} {
         set pcs {}
         foreach b [lindex $pat [expr {$r % 4}]] {lappend pcs [concat mc[incr ::nm] $CORE_W $CASC_L $nf $cas($b)]}
-        set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0]
+        set y [mosrow pmos $x0 $y $pcs VDD 1.0 2.0 {VA VB VD VR VSS N1 N2 N3 N4} N1]
     }
     set nf [expr {$CORE_NF / (2 * $CORE_ROWS)}]
     for {set r 0} {$r < $CORE_ROWS} {incr r} {
         set pcs {}
         foreach b [lindex $pat [expr {$r % 4}]] {lappend pcs [concat mm[incr ::nm] $CORE_W $CORE_L $nf $core($b)]}
-        set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0]
+        set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0 {} * 1]
     }
     drawbuses $ports
 }
@@ -429,27 +554,48 @@ proc durac_cores {} {
 # well on TAIL, the VCN MIM beside it), then NMOS rows (the 2nd-stage sink, bias stacks, fold
 # sinks interleaved A B, cascodes).
 proc durac_ota {} {
-    global OTA_P1 OTA_P2 OTA_N OTA_CN_W
+    global OTA_P0 OTA_P1 OTA_P2 OTA_N OTA_CN_W
     cellname create durac_ota; load durac_ota
     set ports {VDD VSS INP INN OUT CMP VBN}
-    set x0 [expr {[buses [concat $ports VBP TAIL FA FB DA VCN XC N7 mn3a_2 mn3b_2] 0.5] + 2.0}]
+    # buses: VDD and the lines that follow it (CMP between DA and OUT), over the buses' VDD
+    # well, then the nets tied to VSS or the inputs
+    set x0 [expr {[buses {VDD VBP DA CMP OUT VSS VBN INP INN TAIL FA FB VCN XC N7 mn3a_2 mn3b_2} 0.5 VDD OUT] + 3.0}]
+    # NMOS rows; the two that carry a line that follows VDD (VBP in the bias row, DA CMP OUT in
+    # the cascode row) have it on the lowest tracks, over a VDD well strip
     set y 0
-    foreach row $OTA_N {set y [mosrow nmos $x0 $y $row VSS 2.0 1.0]}
+    foreach row [lrange $OTA_N 0 2] {set y [mosrow nmos $x0 $y $row VSS 2.0 1.0]}
+    set y [mosrow nmos $x0 [expr {$y + 2.0}] [lindex $OTA_N 3] VSS 2.0 1.0 {VDD+a VBP VDD+b} VDD+b]
+    foreach row [lrange $OTA_N 4 end-1] {set y [mosrow nmos $x0 $y $row VSS 2.0 1.0]}
+    set y [mosrow nmos $x0 [expr {$y + 2.0}] [lindex $OTA_N end] VSS 2.0 1.0 {VDD+a DA CMP OUT VSS+g} OUT]
     set y2 [mosrow pmos $x0 [expr {$y + 1.0}] $OTA_P2 TAIL]
     # the VCN MIM beside the input pair
     lassign [mim cn $OTA_CN_W 1 1 [expr {$x0 + 48.0}] [expr {$y + 2.0}] VCN VSS] xc yc
-    set y [mosrow pmos $x0 [expr {max($y2, $yc + 2.0) + 1.0}] $OTA_P1 VDD]
+    # P0: TAIL lowest, away from VDD (a current into TAIL reaches CMP: TAIL is as sensitive to
+    # VDD as the lines are to VSS), then VCN (bypassed to VSS: VDD beside it moved the lines at
+    # 105 C), VSS guards between them and VDD; then P1 wholly over the VDD well (its tracks over
+    # P0's well and tie), CMP between DA and a VDD guard, the gates between guards
+    set y [mosrow pmos $x0 [expr {max($y2, $yc + 2.0) + 1.0}] $OTA_P0 VDD 1.0 1.0 {TAIL VSS+a VCN VSS+b VDD} VDD 1]
+    set y [mosrow pmos $x0 $y $OTA_P1 VDD 1.0 2.0 {VDD OUT VBP DA CMP VDD+t} * 1]
     drawbuses $ports
 }
 
 # ---- durac_miller ----
 # The nulling resistors in one row over a VDD well (their body), dummies at the ends, Cc_P beside
 # them; above, Cc_C as CCC_N x CCC_N equal MIMs of Cc_C's area.
+# a ring of width wd on layer, outer box x1 y1 x2 y2, its left side open between gap's y's
+proc ring {layer x1 y1 x2 y2 wd gap} {
+    lassign $gap g1 g2
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $wd}]
+    rect $layer $x1 [expr {$y2 - $wd}] $x2 $y2
+    rect $layer [expr {$x2 - $wd}] $y1 $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $wd}] $g1
+    rect $layer $x1 $g2 [expr {$x1 + $wd}] $y2
+}
 proc durac_miller {} {
     global RSEG_W RSEG_L N_RZ CCP_W CCC_W CCC_N
     cellname create durac_miller; load durac_miller
     set ports {CMPP OUTP CMPC OUTC VDD}
-    set x0 [expr {[buses [concat $ports ZP ZC] 0.5] + 2.0}]
+    set x0 [expr {[buses {VDD CMPP OUTP CMPC OUTC ZP ZC} 0.5 VDD] + 2.0}]
     set zp {}; set zc {}
     for {set k 1} {$k <= $N_RZ} {incr k} {lappend zp $k; lappend zc [expr {$N_RZ + $k}]}
     set nt [expr {2 * $N_RZ + 2}]
@@ -465,10 +611,19 @@ proc durac_miller {} {
     rect metal1 [expr {$x0 + 0.55}] [expr {$yt + 0.15}] [expr {$x - 0.55}] [expr {$yt + 0.45}]
     tobus VDD 1 [expr {$yt + 0.3}] [expr {$x0 + 0.6}]
     set wc [expr {$CCC_W / $CCC_N}]
-    lassign [mim ccp $CCP_W 1 1 [expr {$x + 6.0}] $yr CMPP ZP] xc yc
-    set y [expr {max($y + 2.5 + 3.0, $yc) + 4.0}]
-    lassign [mim ccc $wc $CCC_N $CCC_N [expr {$x0 + 4.0}] $y CMPC ZC] x y
+    lassign [mim ccp $CCP_W 1 1 [expr {$x + 7.0}] $yr CMPP ZP 3.0 0 1] xc yc
+    set y [expr {max($y + 2.5 + 3.0, $yc) + 8.0}]
+    lassign [mim ccc $wc $CCC_N $CCC_N [expr {$x0 + 5.0}] $y CMPC ZC 3.0 0 1] x y
     drawbuses $ports
+    # every net of this cell follows VDD: one VDD well under the whole cell (the buses' well,
+    # the resistors' and the caps'), so that the caps' bottom plates, the resistors and the
+    # buses see VDD under them, not the substrate
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    select clear
+    box values ${bx1}um ${by1}um ${bx2}um ${by2}um
+    box grow c ${::MILLER_WELL}um
+    paint nwell
 }
 
 gds readonly true

@@ -277,9 +277,17 @@ landing.
    1.6/1.1 mV/V, drawn OTA 15.5 mV/V on PGP, drawn Miller caps 11.4 mV/V on PGC. Cause: the drawn
    OTA's first-stage and output routes and the Miller caps' bottom plates and nulling resistors
    have their parasitic capacitance to the substrate (VSS), which the loops do not cancel at
-   1 MHz; the Miller cell has no substrate tap (its substrate extracts as a floating net). Open:
-   shield those routes and plates with VDD-tied wells, tap the Miller cell. Until then durac.toml
-   judges iout, tempco, psr and the loops on the schematic (signoff/pending).
+   1 MHz. Fix (layout/durac_core.tcl): in each cell the VDD-referred buses (the OTA's VDD, VBP, DA,
+   CMP, OUT; the cores' VCP, N1-N4, PGC, PGP) at the far edge over a VDD-tied n-well, the
+   VSS-referred ones nearer the rows; row tracks in a set order with VDD or VSS guard tracks as
+   long as the line they guard; the Miller cell over one VDD well, each Miller cap in a VDD ring on
+   metal5 and TopMetal1, Cc_C under one TopMetal1 plate; the bypass MIMs over a VDD well with a
+   VDD metal4 strip under their leads. Substrate capacitance of CMPC 19.5 -> 0.49 fF, CMPP 5.5 ->
+   0.34, the nulling nodes 97.6 -> 0.51 and 12 -> 0.85. Ripple deck on the extracted view: PGP/PGC
+   within 0.57/0.48 mV/V (tt), 0.57/0.63 (slow_cold), 1.83/1.79 (fast_hot); trim bench, tt:
+   psr_1mhz 1.82 %/V. durac.toml now judges every row on the extracted core. Areas grew:
+   cores 33,472 -> 37,001 um2, OTA 25,349 -> 30,180, Miller 18,221 -> 20,610. The Miller cell has
+   no substrate tap (no VSS port); its substrate is covered by the VDD well.
 37. **Drawing faults met while writing the Magic script** (trial cells; DRC or LVS of signoff): the
    kit's generators do not place a cell at the box (devices overlapped: place each by its
    bounding box); NWell 0.6 um round an ntap (1.0 um); via pads under the metal2/metal3 minimum area
@@ -287,3 +295,18 @@ landing.
    script adds 111/0 over each resistor's pSD); a resistor chain's two ends on one metal3 level
    (shorted ports: a level each); two generated instances of one name (a piece lost: renamed); a
    cap_cmim over 30 um is refused by Magic's generator (Cc_C as 4 x 4 equal MIMs).
+39. **A well under a line is not a shield in the extraction** (ripple deck, extracted Miller):
+   with VDD wells only, the Miller kept 14 fF of CMPC and 3 fF of CMPP to the substrate (gc
+   3.5 mV/V at tt): Magic gives the part of each edge's fringe beyond its 8 um halo to the
+   substrate, whatever well lies under it. Fix: VDD metal beside each edge on its own layer (rings,
+   guard tracks, one TopMetal1 plate over Cc_C).
+40. **Shield routes that coupled the wrong nodes** (ripple deck, tt and fast_hot, one change at a
+   time; sensitivities measured with 10 fF added from one node to VSS or VDD: CMP to VSS
+   0.78 mV/V a fF on PGP, FA to VDD 0.76, TAIL to VDD 0.25, VBP to VSS 0.22): VR beside N1 in the
+   cascode rows, 52 fF, gc 3.5 mV/V (fix: a VSS guard between drain and source tracks); VDD beside
+   TAIL, 9.3 fF, gp about 2 mV/V (fix: TAIL lowest, with VSS guards); VDD beside VCN, 14 fF, gp/gc
+   4.5/3.7 mV/V at fast_hot (fix: VSS guards on both sides); VSS-referred lines (FA, FB, VBN)
+   crossing the VDD well of the buses (fix: those buses nearer the rows); full-length VDD guards
+   coupling 5.4 fF into mnp_1 (fix: guards as long as the line they guard); the PGC bypass cap's
+   VDD metal4 strip crossing the PGP bus, an LVS short of VDD and PGP (fix: strips start right of
+   all buses).
