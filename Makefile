@@ -61,12 +61,12 @@ picture: layout
 	klayout -zz -r layout/core_png.py -rd dir=build/layout -rd out=docs/core_layout.png
 
 # The project's extracted view of the drawn core (layout/extracted_view.py): signoff's extraction
-# with the schematic's selft=0 on each npn13G2 and parallel MOS fingers merged
+# with the schematic's selft=0 on each npn13G2, parallel MOS fingers merged and named as in the schematic
 DRAWN := durac_cores durac_ota durac_miller
 extracted: netlists layout
 	signoff extract layout/extract.toml $(DRAWN)
 	@mkdir -p build/extracted/view
-	for c in $(DRAWN); do $(PYTHON) layout/extracted_view.py build/extracted/$$c.spice build/extracted/view/$$c.spice || exit 1; done
+	for c in $(DRAWN); do $(PYTHON) layout/extracted_view.py build/extracted/$$c.spice build/extracted/view/$$c.spice build/xschem/$$c.spice || exit 1; done
 
 check: deps netlists layout extracted
 	$(PYTHON) -m pytest -q tests

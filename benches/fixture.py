@@ -64,9 +64,10 @@ NEWTON_ONLY = "optran 1 0 0 0 2n 0"
 
 
 def top_deck(title, header, netlist, codes, body, supply="VDD VDD 0 dc 3.3 ac 1",
-             tester="VTEST NTEST 0 dc 1.0", nodesets=(), parents=None):
+             tester="VTEST NTEST 0 dc 1.0", nodesets=(), parents=None, options=()):
     """durac_top in its fixture: `codes` is pin_levels(); `body` the .control section's lines;
-    `parents` replaces the parent netlists' paths (the loop bench's probed durac_gen)."""
+    `parents` replaces the parent netlists' paths (the loop bench's probed durac_gen);
+    `options`: .option lines of this deck alone (KLU for a power-up, benches/macro.py)."""
     parents = parents or [os.path.join(ROOT, "netlist", f) for f in PARENTS]
     for p in parents:
         if not os.path.isfile(p):
@@ -89,6 +90,7 @@ def top_deck(title, header, netlist, codes, body, supply="VDD VDD 0 dc 3.3 ac 1"
     ]
     lines += [f"R_{p} {p} {'VDD' if codes[p] else '0'} 1k" for p in CODE_PINS]
     lines += list(nodesets)
+    lines += list(options)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", OP_STEPPING] + list(body)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -97,7 +97,7 @@ class Macro:
 
     # -- decks ----------------------------------------------------------------------------
     def _deck(self, title, codes, body, supply, tester="VTEST NTEST 0 dc 1.0", nodeset=True, vdd=None,
-              parents=None, extra_nodes=None):
+              parents=None, extra_nodes=None, options=()):
         sets = []
         if nodeset and self.state:
             change = {}
@@ -109,7 +109,7 @@ class Macro:
             change.update(extra_nodes or {})
             sets = steps.nodeset_lines(self.state, change)
         return fixture.top_deck(title, self.header, self.netlist, codes, body, supply=supply, tester=tester,
-                                nodesets=sets, parents=parents)
+                                nodesets=sets, parents=parents, options=options)
 
     def _run(self, name, deck):
         self.n += 1
@@ -171,8 +171,11 @@ class Macro:
                  "let nl = length(time) - 1"]
         for k, n in enumerate(names):
             body += [f"let e{k} = v({n})[$&nl]", f"print e{k}"]
+        # KLU: with the default sparse solver the ordering chosen at this deck's first (all-zero)
+        # matrix filled it 12 times over for some codes and the transient stopped (docs/failures.md,
+        # item 41); a power-up carries no .nodeset, which KLU cannot place on every node
         name, figs = self._run("powerup", self._deck("Durac power-up from zero", codes, body, supply, tester,
-                                                     nodeset=False))
+                                                     nodeset=False, options=[".option klu"]))
         table = steps.read_table(self._path(name, "wave"))
         t = table[next(iter(table))]
         if abs(t[-1] - t_stop) > 1e-3 * t_stop:

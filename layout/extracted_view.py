@@ -7,9 +7,14 @@
    ng fingers with their drain and source areas and perimeters summed, as LVS merges them and as
    the schematic draws a unit group (w=N*1u ng=N); a finger drawn with drain and source swapped
    joins its group with its areas swapped too. Resistors, capacitors and every net stay as
-   extracted, so the wiring capacitance is all kept.
+   extracted, so the wiring capacitance is all kept;
+3. given the cell's schematic netlist, each merged MOS device that matches exactly one schematic
+   device (model, gate, bulk, the drain and source pair, l, total w and fingers, nets compared
+   without case) takes that device's instance name and its drain-source orientation, so a bench
+   that probes a device (the OTA deck's fold currents) reads the same device, with the same sign,
+   in either view.
 
-    python3 layout/extracted_view.py IN.spice OUT.spice
+    python3 layout/extracted_view.py IN.spice OUT.spice [SCHEMATIC.spice]
 
 Refuses a line it cannot read and a netlist with no .subckt.
 """
@@ -29,7 +34,24 @@ def value(text):
     return float(m.group(1)) * scale[m.group(2)]
 
 
-def view(text):
+def schematic_devices(text):
+    """The schematic's MOS devices: {(model, g, b, {d, s}, l, w, ng): [(name, d, s)]}, nets and
+    models in lower case, w in metres."""
+    devs = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[0][:1].upper() == "X" and words[5].lower() in MOS:
+            d, g, s, b = (w.lower() for w in words[1:5])
+            p = dict(w.split("=", 1) for w in words[6:])
+            if p.get("m", "1") != "1":
+                raise SystemExit(f"a schematic MOS with m in {line!r}")
+            key = (words[5].lower(), g, b, frozenset((d, s)), value(p["l"]), round(value(p["w"]) * 1e9),
+                   int(p.get("ng", "1")))
+            devs.setdefault(key, []).append((words[0], d, s))
+    return devs
+
+
+def view(text, schematic=None):
     out, groups, order, n_npn, n_dummy = [], {}, [], 0, 0
     for line in text.splitlines():
         words = line.split()
@@ -67,6 +89,22 @@ def view(text):
         out.append(line)
     if not any(isinstance(x, str) and x.lower().startswith(".subckt") for x in out):
         raise SystemExit("no .subckt in the netlist")
+    named = 0
+    if schematic is not None:
+        sch = schematic_devices(schematic)
+        for key in order:
+            grp = groups[key]
+            ds, g, b, model, l, _, _ = key
+            match = sch.get((model, g.lower(), b.lower(), frozenset(n.lower() for n in ds), value(l),
+                             round(grp["w"] * 1e9), grp["n"]), [])
+            if len(match) != 1:
+                continue
+            name, d_sch, _ = match[0]
+            if grp["d"].lower() != d_sch:               # take the schematic's orientation
+                grp["d"], grp["s"] = grp["s"], grp["d"]
+                grp["ad"], grp["as"], grp["pd"], grp["ps"] = grp["as"], grp["ad"], grp["ps"], grp["pd"]
+            grp["name"] = name
+            named += 1
     lines = []
     for x in out:
         if isinstance(x, tuple):
@@ -78,15 +116,23 @@ def view(text):
                          f"as={grp['as']:.6g} ps={grp['ps']:.6g} w={grp['w']:.6g} l={l} ng={grp['n']}{extra}")
         else:
             lines.append(x)
-    return "\n".join(lines) + "\n", n_npn, len(order), sum(g["n"] for g in groups.values()), n_dummy
+    names = [groups[k]["name"].lower() for k in order]
+    if len(set(names)) != len(names):
+        raise SystemExit("two devices of the view share a name")
+    return "\n".join(lines) + "\n", n_npn, len(order), sum(g["n"] for g in groups.values()), n_dummy, named
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
     with open(sys.argv[1]) as f:
-        text, n_npn, n_groups, n_fingers, n_dummy = view(f.read())
+        extracted = f.read()
+    schematic = None
+    if len(sys.argv) == 4:
+        with open(sys.argv[3]) as f:
+            schematic = f.read()
+    text, n_npn, n_groups, n_fingers, n_dummy, named = view(extracted, schematic)
     with open(sys.argv[2], "w") as f:
         f.write(text)
     print(f"{sys.argv[2]}: selft=0 on {n_npn} npn13G2, {n_dummy} shorted dummy npn13G2 left out; "
-          f"{n_fingers} MOS fingers as {n_groups} devices")
+          f"{n_fingers} MOS fingers as {n_groups} devices, {named} of them named as in the schematic")

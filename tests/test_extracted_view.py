@@ -23,8 +23,8 @@ def params(line):
 
 
 def test_fingers_merge_with_known_sums():
-    text, n_npn, n_groups, n_fingers, n_dummy = ev.view(read("fingers.spice"))
-    assert (n_npn, n_groups, n_fingers, n_dummy) == (1, 2, 3, 1)
+    text, n_npn, n_groups, n_fingers, n_dummy, named = ev.view(read("fingers.spice"))
+    assert (n_npn, n_groups, n_fingers, n_dummy, named) == (1, 2, 3, 1, 0)
     mos = [line for line in text.splitlines() if "sg13_hv_pmos" in line]
     assert len(mos) == 2
     first = mos[0].split()
@@ -42,6 +42,26 @@ def test_npn_gets_selft_and_the_rest_stays():
     assert "X4 B B VSS VSS npn13g2 nx=1 selft=0" in text
     assert "X3 A B VSS rppd l=17u w=1u" in text and "C0 A VSS 1.5f" in text
     assert "X5" not in text                                  # the shorted dummy is left out
+
+
+def test_schematic_names_and_orientation():
+    text, *_, named = ev.view(read("fingers.spice"), read("fingers_schematic.spice"))
+    assert named == 2
+    mos = {line.split()[0]: line for line in text.splitlines() if "sg13_hv_pmos" in line}
+    assert set(mos) == {"XMPA", "XMPB"}
+    # MPA is drawn VDD..A in the schematic: the merged device takes that order, its areas with it
+    assert mos["XMPA"].split()[1:5] == ["VDD", "G", "A", "VDD"]
+    p = params(mos["XMPA"])
+    assert float(p["ad"]) == pytest.approx(0.3e-12) and float(p["as"]) == pytest.approx(0.7e-12)
+    assert float(p["pd"]) == pytest.approx(2.5e-6) and float(p["ps"]) == pytest.approx(5e-6)
+    assert mos["XMPB"].split()[1:5] == ["A", "G", "VDD", "VDD"]
+
+
+def test_schematic_name_taken_only_when_one_device_matches():
+    text, *_, named = ev.view(read("fingers.spice"), read("fingers_schematic_twice.spice"))
+    assert named == 1
+    names = [line.split()[0] for line in text.splitlines() if "sg13_hv_pmos" in line]
+    assert names == ["X0", "XMPB"]
 
 
 @pytest.mark.parametrize("name, why", [("npn_selft.spice", "unexpected form"), ("mos_m.spice", "with m"),

@@ -310,3 +310,15 @@ landing.
    coupling 5.4 fF into mnp_1 (fix: guards as long as the line they guard); the PGC bypass cap's
    VDD metal4 strip crossing the PGP bus, an LVS short of VDD and PGP (fix: strips start right of
    all buses).
+41. **The slow_cold start-up transient: 437-575 s, then 'timestep too small'** (start-up bench,
+   trimmed codes 79/112, slow_cold; schematic in the last landing's sign-off run, extracted core in
+   this one: stopped at 6.56 us of the ramp at the start-up's CTAT sense node SC). Same accepted
+   time points as the untrimmed power-up (10,142 against 10,087) and the same iterations (22,879
+   against 22,204), but 542 s against 45 s: ngspice's default sparse solver had chosen, at the
+   deck's first, all-zero matrix, an ordering that filled it to 38,459 non-zeros (3,147 for the
+   untrimmed codes), and factoring took 440 s. Fix: every power-up deck (no .nodeset) runs with
+   KLU: 43 s, the end state within 1e-7 V of the sparse solver's, and the extracted slow_cold
+   power-up runs through (start-up bench through signoff, slow_cold: settle 9.18 us). KLU is not
+   used in the steps that carry .nodeset: it cannot place a nodeset on a node whose diagonal the
+   matrix lacks (the start-up's VBN filter nodes f1-f15, between two rppd), and the op then
+   aborts.
