@@ -322,3 +322,11 @@ landing.
    used in the steps that carry .nodeset: it cannot place a nodeset on a node whose diagonal the
    matrix lacks (the start-up's VBN filter nodes f1-f15, between two rppd), and the op then
    aborts.
+42. **The start-up's trip loop stopped the ss_cross power-up** (start-up bench on the extracted
+   core, ss_cross: ss, 3.6 V, -40 C, trimmed codes 81/65; KLU): 'timestep too small' at 5.59 us of
+   the ramp at the PTAT sense node SP. The sense node and its inverter close a regenerative loop
+   through the hysteresis switch, and SP carried only device capacitance, so the flip had nothing
+   to integrate through. Fix (durac_startup): a 5 x 5 um cap_cmim (~37 fF) from each sense node (SP,
+   SC) to VSS: the flip takes about a microsecond at the trip currents, and S is held low (dead)
+   while VDD ramps. Start-up bench, extracted core: runs through at ss_cross (settle 5.64 us) and
+   at the other four corners (settle 8.5-16.3 us, unchanged within 0.1 us at tt).
