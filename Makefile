@@ -39,7 +39,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; exit 1; }
 
 # The main job: netlists, then the trim bench at tt (codes and figures).
-demo: deps netlists
+demo: deps netlists layout extracted
 	signoff sim signoff/durac.toml trim --corner tt --samples 0
 
 test: deps

@@ -27,38 +27,45 @@ trim the output is to hold ±1.5 % from -40 to 105 C while the supply ripples.
 
 ## Results
 
-Figures from the sign-off runs of this landing (`signoff run signoff/durac.toml`, 30.6 min on
-8 cores with its planted fault; `signoff/durac_core.toml`, 9.8 min), schematic view of every cell unless the row says otherwise; each
-trimmed figure comes from the whole macro trimmed by its own procedure on ITEST readings. Worst
-of the runs named; signoff/pending lists every row not met, with its reason.
+Figures from the sign-off runs of this landing (`signoff run signoff/durac.toml`, spec 444 s and
+its planted fault 57 s; `signoff run signoff/durac_core.toml`, both run by `make check`, 8.5 min
+on 8 cores). Every bench simulates the drawn core (durac_cores, durac_ota, durac_miller) as its
+extracted view (`make extracted`: signoff's extraction with the schematic's selft=0 on each
+npn13G2, fingers merged) and the five undrawn leaves as schematics; signoff's table calls a row
+"met on the schematic" while any leaf is undrawn. Each trimmed figure comes from the whole macro
+trimmed by its own procedure on ITEST readings. Worst of the runs named; signoff/pending lists
+every row not met, with its reason.
 
 | figure | limit | value (worst) | run, view |
 |---|---|---|---|
-| function_tt: trimmed output at 27 C, tt | ±0.5 % | -0.196 % (slope 78, level 93) | trim bench, tt, schematic |
-| iout_27c, three corners | ±0.5 % | -0.196 % (tt); slow_cold +0.010 %, fast_hot -0.160 % | trim bench, schematic |
-| iout_27c_mismatch, 20 samples each trimmed | ±0.5 % | +0.212 % (sample 6); -0.189..+0.212 % | trim bench, tt mismatch, schematic |
-| tempco, -40..105 C | 1.0 % | 0.360 % (fast_hot); tt 0.350, slow_cold 0.356 | trim bench, schematic |
-| tempco_mismatch | 1.0 % | 0.507 % (sample 1) | trim bench, tt mismatch, schematic |
-| line_reg, 3.0..3.6 V | 0.5 % | 0.210 % (fast_hot) | trim bench, schematic |
-| psr_1mhz | 3 %/V | 2.06 %/V (slow_cold); tt 1.77, fast_hot 1.00 | trim bench, schematic; extracted core at tt: 8.72 %/V (open) |
-| psr_20mhz (stretch) | 3 %/V | 4.57 %/V (slow_cold); missed at all three corners | trim bench, schematic |
-| pm_ptat, pm_ctat at -40 and 105 C | 55 deg | 84.8 / 95.3 deg over the four runs measured; tt and slow_cold at 105 C not measured (open) | loop bench, schematic |
-| core_loops (durac_core.toml) | 55 deg | 79.9 deg (fast_hot, -40 C) over the four runs measured; tt and slow_cold at 105 C not measured (open) | loop bench (`signoff run signoff/durac_core.toml`), extracted view of the drawn core, other leaves schematic |
+| function_tt: trimmed output at 27 C, tt | ±0.5 % | -0.196 % (slope 78, level 93) | trim bench, tt |
+| iout_27c, three corners | ±0.5 % | -0.196 % (tt); slow_cold +0.010 %, fast_hot -0.160 % | trim bench |
+| iout_27c_mismatch, 20 samples each trimmed | ±0.5 % | +0.180 % (sample 3); -0.173..+0.180 % | trim bench, tt mismatch |
+| tempco, -40..105 C | 1.0 % | 0.360 % (fast_hot); tt 0.350, slow_cold 0.356 | trim bench |
+| tempco_mismatch | 1.0 % | 0.535 % (sample 5); 0.294..0.535 % | trim bench, tt mismatch |
+| line_reg, 3.0..3.6 V | 0.5 % | 0.209 % (fast_hot); tt 0.057, slow_cold 0.022 | trim bench |
+| psr_1mhz | 3 %/V | 2.16 %/V (slow_cold); tt 1.84, fast_hot 0.89 | trim bench |
+| psr_20mhz (stretch) | 3 %/V | 4.59 %/V (slow_cold); tt 3.97, fast_hot 3.38; missed | trim bench |
+| pm_ptat, pm_ctat at -40 and 105 C | 55 deg | PTAT 80.0-82.9, CTAT 91.7-107.8 deg over the four runs measured; tt and slow_cold at 105 C not measured (kit model, open) | loop bench |
+| core_loops (durac_core.toml) | 55 deg | pm_min 80.0 deg (fast_hot, -40 C) over the four runs measured; tt and slow_cold at 105 C not measured (open) | loop bench (`signoff run signoff/durac_core.toml`) |
 | DRC, LVS of the drawn core | 0 errors, match | 0 errors, match for all three cells | durac_core.toml |
-| settle after a 10 us ramp | 30 us | 9.92 us (fast_hot); tt 8.56, slow_cold 8.47 | start-up bench, trimmed codes, schematic |
-| startup_level | ±2.0 % | -0.66 % (fast_hot) | start-up bench, schematic |
-| idd, trimmed, test off, tt | 90 uA | 81.9 uA | start-up bench, tt, schematic |
-| untrimmed output at 27 C | — | tt +2.28 %, slow_cold -6.42 %, fast_hot +13.08 %; samples -2.61..+8.90 % | trim bench, schematic |
-| untrimmed deviation over -40..105 C | — | tt 1.96 %, slow_cold 2.05 %, fast_hot 1.90 % | trim bench, schematic |
-| OTA gain, fold current, offset sigma | 80 dB, 20 nA, 1.5 mV | 91.4 dB, 52.7 nA; sigma 1.49 mV (20 seeds, OTA deck outside signoff) | ota bench, schematic |
-| start-up injection in the live state | 1 nA | 0.045 nA (fast_hot, 105 C) | op bench, schematic |
-| core area (durac_cores + 2 x durac_ota + durac_miller) | — | 102,391 um2 | durac_core.toml, LVS of the drawn core |
+| settle after a 10 us ramp | 30 us | 10.43 us (fast_hot); tt 9.17, slow_cold 9.27 | start-up bench, trimmed codes |
+| startup_level | ±2.0 % | -0.66 % (fast_hot); tt -0.20, slow_cold -0.28 | start-up bench |
+| idd, trimmed, test off, tt | 90 uA | 81.9 uA | start-up bench, tt |
+| pin_switch_slope, _level, _test | 0.35..0.65 VDD | SLOPE0 and LEVEL0 0.557-0.615, TEST_EN 0.471-0.498 | pins bench, three corners |
+| op_balance: OTA input differences | 1 mV | 0.49 mV (fast_hot) | op bench |
+| start-up injection in the live state | 1 nA | 0.045 nA (fast_hot, 105 C); not printed at 105 C at tt and slow_cold (open) | op bench |
+| OTA gain, fold current | 80 dB, 20 nA | 91.4 dB, 52.7 nA | ota deck |
+| untrimmed output at 27 C | — | tt +2.28 %, slow_cold -6.42 %, fast_hot +13.08 %; samples -2.12..+6.80 % | trim bench |
+| untrimmed deviation over -40..105 C | — | tt 1.96 %, slow_cold 2.05 %, fast_hot 1.90 %; samples 1.20..2.77 % | trim bench |
+| codes (slope, level) | — | tt 78, 93; slow_cold 79, 112; fast_hot 78, 72; samples 71..87, 71..117 | trim bench |
+| core area (durac_cores + 2 x durac_ota + durac_miller) | — | 117,971 um2 (37,001 + 2 x 30,180 + 20,610) | durac_core.toml |
 | model_agree | 0.4 % | not built | — |
 
-The trim bench takes 60-100 s a corner on one core (24 ngspice processes). `.ci/run` on a clean
-clone with an empty HOME took 2148 s on 8 cores at this landing (both configurations side by side:
-durac.toml's rows 1349 s and its planted fault 787 s), over the 30-minute aim. Runs at the
-crossings (ss at -40 C and 3.6 V, ff at 105 C and 3.0 V) are in docs/crossings.md.
+The trim bench takes 70 s at tt on one core of an otherwise idle machine (24 ngspice processes;
+bench run outside signoff). Runs at the crossings (ss at -40 C and 3.6 V, ff at 105 C and 3.0 V)
+are in docs/crossings.md. `make check` took 8.5 min on 8 cores at this landing; `.ci/run` adds the
+installs and the build of a clean clone to it.
 
 ## Pins (durac_top)
 
@@ -73,11 +80,11 @@ crossings (ss at -40 C and 3.6 V, ff at 105 C and 3.0 V) are in docs/crossings.m
 
 ## The two commands
 
-    make demo     # the main job: netlists from xschem, then the trim bench at tt (codes and figures)
+    make demo     # the main job: netlists, the drawn core's layout and extracted view, then the trim bench at tt (codes and figures)
     make check    # the tests: pytest, `signoff run` on every configuration in signoff/, then signoff/pending
 
-Both install the pinned Python packages they import (numpy, scipy, pytest) and build the
-netlists first. `.ci/run` runs `make check` from a clean clone.
+Both install the pinned Python packages they import (numpy, scipy, pytest, klayout) and build the
+netlists, the layout and the extracted view first. `.ci/run` runs `make check` from a clean clone.
 
 ## Tools it needs
 
@@ -86,7 +93,8 @@ netlists first. `.ci/run` runs `make check` from a clean clone.
   benches, and the drawn core's DRC and LVS. Only a last line `SIGNOFF PASS` is signed off;
   `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 - ngspice 45, xschem, Magic and Netgen (through signoff), the IHP SG13G2 kit under `$PDK_ROOT`,
-  Python 3 with numpy and scipy, make.
+  Python 3 with numpy, scipy and the klayout module (the layout script's GDS), make; the KLayout
+  program for `make picture` (docs/core_layout.png, from layout/core_png.py).
 
 ## Layout of the project
 
@@ -94,8 +102,10 @@ netlists first. `.ci/run` runs `make check` from a clean clone.
   `xschem/gen/CELL.cell` (the source: one device a line with the reason for its size; edit it, then
   `make schematics`); `make netlists` writes `build/xschem/CELL.spice`.
 - `netlist/` the parents `durac_gen` and `durac_top`, hand-written SPICE.
-- `layout/durac_core.tcl` the drawn core (durac_cores, durac_ota, durac_miller) in Magic;
-  `make layout` writes build/layout/.
+- `layout/durac_core.tcl` the drawn core (durac_cores, durac_ota, durac_miller) in Magic, its
+  lines shielded to VDD; `make layout` writes build/layout/, `make extracted` the extracted view
+  that every bench simulates (`layout/extracted_view.py`: selft=0 back on each npn13G2, fingers
+  merged, devices named as in the schematic).
 - `benches/` the benches, each a Python command that writes plain ngspice decks and runs each with
   `ngspice -b`, one process a step (`steps.py`, `macro.py`), and the OTA deck; the measurement
   functions (`measure.py`).
@@ -107,4 +117,5 @@ netlists first. `.ci/run` runs `make check` from a clean clone.
   faults (patches applied to a copy by signoff).
 - `signoff/` the configurations (durac.toml, durac_core.toml), the locked limits, and `pending`:
   every row or part not met yet, with its reason and best figure.
-- `docs/` the design review table, design failures, the core's layout picture.
+- `docs/` the design review table, design failures, the runs at the crossings, the core's layout
+  picture.

@@ -252,8 +252,9 @@ landing.
    The trim bench's figures at 105 C come from its `dc temp` sweep, whose only initialisation is
    at 27 C. Open: every analysis that begins with its own operating point at 105 C at tt or
    slow_cold (op_full, op_startup_off; the loop bench, whose ac needs its operating point; a
-   supply step at those temperatures). Stand-in runs outside signoff (loop bench, this landing's
-   netlists): tt at 102 C pm_ptat 86.0, pm_ctat 95.3 degrees; slow_cold at 102 C 86.7 and 94.2.
+   supply step at those temperatures). Stand-in runs outside signoff (loop bench at 102 C, the
+   drawn core extracted, the start-up with its sense caps): tt pm_ptat 82.7, pm_ctat 91.8 degrees;
+   slow_cold 83.7 and 91.1 (every cell a schematic: tt 86.0 and 95.3, slow_cold 86.7 and 94.2).
 
 ### Drawn core and its extracted view
 
