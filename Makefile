@@ -18,6 +18,10 @@ layout: deps
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@for c in durac_cores durac_ota durac_miller; do test -s build/layout/$$c.gds || { echo "no build/layout/$$c.gds"; exit 1; }; done
 
+# The drawn core's picture in docs/ (committed; layout/core_png.py writes it)
+picture: layout
+	klayout -zz -r layout/core_png.py -rd dir=build/layout -rd out=docs/core_layout.png
+
 schematics:
 	$(PYTHON) xschem/gen/draw.py $(CELLS:%=xschem/gen/%.cell)
 
@@ -56,10 +60,6 @@ pending:
 # each logged to build/signoff-NAME.log and printed after), then the open items (printed whatever
 # the verdict; the exit status is the verdicts').
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# The drawn core's picture in docs/ (committed; layout/core_png.py writes it)
-picture: layout
-	klayout -zz -r layout/core_png.py -rd dir=build/layout -rd out=docs/core_layout.png
-
 # The project's extracted view of the drawn core (layout/extracted_view.py): signoff's extraction
 # with the schematic's selft=0 on each npn13G2, parallel MOS fingers merged and named as in the schematic
 DRAWN := durac_cores durac_ota durac_miller

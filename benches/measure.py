@@ -1,4 +1,5 @@
-"""Measurements of the Durac benches: settling, deviation over temperature, line, ripple, loop margins.
+"""Measurements of the Durac benches: settling, deviation over temperature, line, ripple, loop margins,
+switching points.
 
 Each function refuses a missing, empty, non-finite or mis-shaped input with MeasureError, so a
 failed simulation never reads as a met figure (design review R9).
@@ -141,6 +142,17 @@ def loop_margins(freq, loop_gain):
         gm = float("inf")
     return {"ugf_hz": float(ugf), "pm_deg": float(pm), "dc_gain_db": float(db[0]),
             "dc_sign": sign, "gm_db": float(gm)}
+
+
+def switching_point(t, pin_v, out_v, level, t_from, t_to):
+    """A pin's voltage where an inverter's output crosses `level` once between t_from and t_to of a
+    transient record (time t, the pin's and the output's voltages)."""
+    t, out_v = _record(t, out_v, "time", 2)
+    pin_v = _array(pin_v, "pin")
+    if pin_v.size != t.size:
+        raise MeasureError(f"time and pin hold {t.size} and {pin_v.size} points")
+    seg = (t >= t_from) & (t <= t_to)
+    return float(np.interp(crossing(t[seg], out_v[seg], level), t, pin_v))
 
 
 def crossing(x, y, level):

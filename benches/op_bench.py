@@ -3,10 +3,10 @@ off), at the corner's supply and the run's temperature (-40, 27, 105 C).
 
 The state is reached by a power-up from zero at 27 C and 3.3 V, `dc temp` in 1 C steps and the
 supply in 0.05 V steps (benches/macro.py, reach); then two plain decks, each direct Newton alone
-(no gmin or source stepping; a fallback to ngspice's transient op is refused):
+(no gmin or source stepping, and no transient op: benches/fixture.py, NEWTON_ONLY):
   - named: Newton from .nodeset on the plan's named nodes alone (VA VB VD VR PGP PGC VCP and each
-    OTA's CMP), at values written as offsets from VDD; prints op_newton = 1 where Newton converged
-    (no transient-op fallback), else 0 (design review R16: where the named nodes suffice);
+    OTA's CMP), at values written as offsets from VDD; prints op_newton = 1 where Newton converged,
+    else 0 (design review R16: where the named nodes suffice);
   - full: Newton from every node of the solution reached; prints the OTA input differences
     (vb_va_mv, vr_vd_mv, ota_in_max_mv), I_P and I_C (as the slope mirror's 64-finger PTAT copy
     and its 64-finger bit 6 read them: the drawn core has no single device to probe), IOUT, the

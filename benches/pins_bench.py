@@ -49,18 +49,6 @@ def ramp_source(pin, vdd):
             (t1, t2, t3, t4, t4 + T_TOP))
 
 
-def switching_point(t, pin_v, out_v, vdd, t_from, t_to):
-    """The pin's voltage where the inverter's output crosses vdd/2 once between t_from and t_to."""
-    t, pin_v, out_v = (np.asarray(a, dtype=float) for a in (t, pin_v, out_v))
-    if not t.size == pin_v.size == out_v.size:
-        raise measure.MeasureError(f"time, pin and output hold {t.size}, {pin_v.size} and {out_v.size} points")
-    if not np.all(np.isfinite(pin_v)):
-        raise measure.MeasureError("the pin's record holds a value that is not finite")
-    seg = (t >= t_from) & (t <= t_to)
-    when = measure.crossing(t[seg], out_v[seg], vdd / 2)
-    return float(np.interp(when, t, pin_v))
-
-
 def run():
     m, vdd, temp, t0 = open_run()
     folder = m.folder
@@ -88,8 +76,8 @@ def run():
             raise steps.StepError(f"the {group} ramp stopped at {t[-1]:.4g} s of {t_end:g} s")
         pin_v, inv_v = table[f"v({pin.lower()})"], table[f"v({inv})"]
         cg_v, line_v = table[f"v({cg})"], table[f"v({line})"]
-        out[f"sw_{group}_frac"] = switching_point(t, pin_v, inv_v, vdd, t1, t2) / vdd
-        out[f"sw_{group}_down_frac"] = switching_point(t, pin_v, inv_v, vdd, t3, t4) / vdd
+        out[f"sw_{group}_frac"] = measure.switching_point(t, pin_v, inv_v, vdd / 2, t1, t2) / vdd
+        out[f"sw_{group}_down_frac"] = measure.switching_point(t, pin_v, inv_v, vdd / 2, t3, t4) / vdd
         out[f"{group}_cg_lo_v"] = float(np.interp(t1, t, cg_v))
         out[f"{group}_cg_hi_v"] = float(np.interp(t3, t, cg_v))
         out[f"{group}_line_v"] = float(np.interp(t3, t, line_v))

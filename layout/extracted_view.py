@@ -14,7 +14,7 @@
    that probes a device (the OTA deck's fold currents) reads the same device, with the same sign,
    in either view.
 
-    python3 layout/extracted_view.py IN.spice OUT.spice [SCHEMATIC.spice]
+    python3 layout/extracted_view.py IN.spice OUT.spice SCHEMATIC.spice
 
 Refuses a line it cannot read and a netlist with no .subckt.
 """
@@ -123,14 +123,12 @@ def view(text, schematic=None):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (3, 4):
+    if len(sys.argv) != 4:
         raise SystemExit(__doc__)
     with open(sys.argv[1]) as f:
         extracted = f.read()
-    schematic = None
-    if len(sys.argv) == 4:
-        with open(sys.argv[3]) as f:
-            schematic = f.read()
+    with open(sys.argv[3]) as f:
+        schematic = f.read()
     text, n_npn, n_groups, n_fingers, n_dummy, named = view(extracted, schematic)
     with open(sys.argv[2], "w") as f:
         f.write(text)

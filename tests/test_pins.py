@@ -1,4 +1,5 @@
-"""The pins bench's switching point (benches/pins_bench.py): a ramp read against an inverter."""
+"""The pins bench's switching point (benches/measure.py, switching_point): a ramp read against an
+inverter."""
 import os
 import sys
 
@@ -8,7 +9,6 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 
 import measure  # noqa: E402
-import pins_bench  # noqa: E402
 
 VDD = 3.3
 
@@ -24,8 +24,8 @@ def ramp_record(v_sw, n=2001):
 @pytest.mark.parametrize("v_sw", [1.2, 2.0])
 def test_switching_point_both_ramps(v_sw):
     t, pin, out = ramp_record(v_sw)
-    up = pins_bench.switching_point(t, pin, out, VDD, 1.0, 2.0)
-    down = pins_bench.switching_point(t, pin, out, VDD, 3.0, 4.0)
+    up = measure.switching_point(t, pin, out, VDD / 2, 1.0, 2.0)
+    down = measure.switching_point(t, pin, out, VDD / 2, 3.0, 4.0)
     assert up == pytest.approx(v_sw, abs=2e-3)
     assert down == pytest.approx(v_sw, abs=2e-3)
 
@@ -35,19 +35,19 @@ def test_switching_point_reads_the_pin_not_the_time():
     t, pin, out = ramp_record(1.2)
     slow = pin / 2
     out_slow = VDD / (1 + np.exp((slow - 1.2) / 0.01))
-    assert pins_bench.switching_point(t, slow, out_slow, VDD, 1.0, 2.0) == pytest.approx(1.2, abs=2e-3)
+    assert measure.switching_point(t, slow, out_slow, VDD / 2, 1.0, 2.0) == pytest.approx(1.2, abs=2e-3)
 
 
 def test_switching_point_refuses_no_crossing():
     t, pin, out = ramp_record(4.0)      # above the pin's top: never switches
     with pytest.raises(measure.MeasureError):
-        pins_bench.switching_point(t, pin, out, VDD, 1.0, 2.0)
+        measure.switching_point(t, pin, out, VDD / 2, 1.0, 2.0)
 
 
 def test_switching_point_refuses_two_crossings():
     t, pin, out = ramp_record(1.2)
     with pytest.raises(measure.MeasureError):   # the segment holds both ramps
-        pins_bench.switching_point(t, pin, out, VDD, 1.0, 4.0)
+        measure.switching_point(t, pin, out, VDD / 2, 1.0, 4.0)
 
 
 def test_switching_point_refuses_garbled_record():
@@ -55,6 +55,6 @@ def test_switching_point_refuses_garbled_record():
     out = out.copy()
     out[600] = np.nan                   # t = 1.5, inside the rising ramp
     with pytest.raises(measure.MeasureError):
-        pins_bench.switching_point(t, pin, out, VDD, 1.0, 2.0)
+        measure.switching_point(t, pin, out, VDD / 2, 1.0, 2.0)
     with pytest.raises(measure.MeasureError):
-        pins_bench.switching_point(t[:-5], pin, out, VDD, 1.0, 2.0)
+        measure.switching_point(t[:-5], pin, out, VDD / 2, 1.0, 2.0)
