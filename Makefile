@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: netlists schematics layout extracted picture demo check test signoff pending clean deps
+.PHONY: netlists schematics layout extracted picture plots demo check test signoff pending clean deps
 
 # The drawn core (durac_cores, durac_ota, durac_miller) from its Magic script: build/layout/*.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -22,6 +22,13 @@ layout: deps
 picture: layout
 	klayout -zz -r layout/core_png.py -rd dir=build/layout -rd out=docs/core_layout.png
 
+# The datasheet's plots (docs/*.png, committed; docs/plots.py writes them) from the last `make check`
+# run of durac.toml: the trim bench's runs and the model bench's per-sample record. Run after make check.
+RUN_DIR := build/signoff/durac/spec
+PLOT_LABEL ?= sign-off run of make check, drawn core extracted, other leaves schematic
+plots: deps
+	$(PYTHON) docs/plots.py $(RUN_DIR) $(RUN_DIR)/model/tt/yield_samples.csv docs --label "$(PLOT_LABEL)"
+
 schematics:
 	$(PYTHON) xschem/gen/draw.py $(CELLS:%=xschem/gen/%.cell)
 
@@ -29,7 +36,8 @@ schematics:
 deps: build/.deps
 build/.deps:
 	@mkdir -p build
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.12
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy==2.4.6 scipy==1.17.1 pytest==9.2.0 klayout==0.30.12 \
+	  matplotlib==3.11.2
 	@touch $@
 
 netlists: $(NETLISTS)

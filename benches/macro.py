@@ -87,6 +87,7 @@ class Macro:
         self.n = 0
         self.log = log
         self.seconds = 0.0
+        self.parents = None         # parent netlists in place of netlist/ (benches/blocks.py's probed top)
 
     def snapshot(self):
         """The last solution and where it was taken, to start a later step from."""
@@ -109,7 +110,7 @@ class Macro:
             change.update(extra_nodes or {})
             sets = steps.nodeset_lines(self.state, change)
         return fixture.top_deck(title, self.header, self.netlist, codes, body, supply=supply, tester=tester,
-                                nodesets=sets, parents=parents, options=options)
+                                nodesets=sets, parents=parents or self.parents, options=options)
 
     def _run(self, name, deck):
         self.n += 1

@@ -167,3 +167,24 @@ def crossing(x, y, level):
         raise MeasureError(f"the signal crosses {level:g} {idx.size} times")
     k = idx[0]
     return float(x[k] + (level - y[k]) / (y[k + 1] - y[k]) * (x[k + 1] - x[k]))
+
+
+def binary_dnl_inl(weights):
+    """Largest |DNL| and |INL|, in LSB, of a binary-weighted array whose bit k adds weights[k]
+    (bit 0 first): out(c) is the sum of the weights of c's set bits, LSB = out(2^n - 1) / (2^n - 1),
+    DNL(c) = (out(c) - out(c - 1)) / LSB - 1 for c = 1 .. 2^n - 1, INL(c) = out(c) / LSB - c
+    (the line through codes 0 and 2^n - 1). Returns (dnl, dnl_code, inl, inl_code), each the
+    signed value of largest magnitude and the code where it falls."""
+    w = _array(weights, "weights")
+    if w.size < 2:
+        raise MeasureError("weights: an array of two bits or more is needed")
+    n = w.size
+    code = np.arange(2 ** n)
+    out = ((code[:, None] >> np.arange(n)) & 1) @ w
+    lsb = out[-1] / (2 ** n - 1)
+    if not lsb > 0:
+        raise MeasureError(f"weights: the full-scale output {out[-1]!r} is not positive")
+    dnl = np.diff(out) / lsb - 1
+    inl = out / lsb - code
+    i, j = int(np.argmax(np.abs(dnl))), int(np.argmax(np.abs(inl)))
+    return float(dnl[i]), i + 1, float(inl[j]), j

@@ -60,7 +60,7 @@ def run():
     wave = m.power_up(fixture.pin_levels(*UNTRIMMED, "off"), VDD_NOM, T_REF, T_STOP)
     figures(wave, "untrimmed_", dead=DEAD_UNTRIMMED)
     m.op(fixture.pin_levels(*UNTRIMMED, "off"), T_REF, VDD_NOM, name="untrimmed")
-    slope, level, _ = trim_codes(m)
+    slope, level, _, _ = trim_codes(m)
     print(f"slope_code = {slope.code}")
     print(f"level_code = {level.code}")
     # the procedure's codes, powered up from zero at the corner's supply and temperature

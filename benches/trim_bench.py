@@ -36,6 +36,7 @@ T_POWERUP = 40e-6
 REREAD = 1e-6            # the same codes read in two processes agree within this share (R25)
 # estimated wire loads whose 1 MHz ripple share is printed (R4): the instance's cap_cmim C1,
 # and the width (um) that removes it
+RIPPLE_FILE = "ripple_ac.txt"   # written in the run's folder by the ripple step
 RIPPLE_CAPS = {
     "cw_pgp": "xtop.xcw_pgp",
     "cw_pgc": "xtop.xcw_pgc",
@@ -46,14 +47,17 @@ RIPPLE_CAPS = {
 
 
 def trim_codes(m, log=print):
-    """The procedure's three steps on ITEST readings at 3.3 V; returns (slope, level, itest readings)."""
-    # step 1: I_PTAT and I_CTAT on ITEST at the three trim temperatures, each mode one step
-    found = {}
+    """The procedure's three steps on ITEST readings at 3.3 V; returns (slope, level, output
+    readings {level code: ITEST}, test-mode curves {mode: {T: ITEST}} over -40..105 C)."""
+    # step 1: I_PTAT and I_CTAT on ITEST at the three trim temperatures, each mode one step (a
+    # sweep over -40..105 C, of which the procedure reads the three points)
+    found, curves = {}, {}
     home = m.snapshot()          # each reading mode starts from the test-off solution
     for mode in ("ptat", "ctat"):
         m.restore(home)
         codes = fixture.pin_levels(UNTRIMMED[0], UNTRIMMED[1], mode)
         values = m.sweep_temp(codes, VDD_NOM, ["i(vtest)"], name=f"read_{mode}")
+        curves[mode] = {t: v[0] for t, v in values.items()}
         for t in procedure.T_POINTS:
             found[(mode, t)] = values[round(t, 6)][0]
     rows = []
@@ -81,7 +85,7 @@ def trim_codes(m, log=print):
         return value
     level = procedure.level_code(read_output)
     m.restore(home)
-    return slope, level, itest_at
+    return slope, level, itest_at, curves
 
 
 def ripple():
@@ -92,7 +96,9 @@ def ripple():
             "let re1 = real(i(vload)[0])", "let im1 = imag(i(vload)[0])",
             "let re_total = re1", "let im_total = im1", "print re_total", "print im_total",
             "let gp = mag(v(xtop.pgp)[0] - v(vdd)[0])", "let gc = mag(v(xtop.pgc)[0] - v(vdd)[0])",
-            'let vsg_pgp = gp', 'let vsg_pgc = gc', 'print vsg_pgp', 'print vsg_pgc']
+            'let vsg_pgp = gp', 'let vsg_pgc = gc', 'print vsg_pgp', 'print vsg_pgc',
+            # the datasheet's ripple curve: |i_ac| per volt of VDD from 1 kHz to 100 MHz (docs/plots.py)
+            "ac dec 10 1k 100meg", "let ripple_a_per_v = mag(i(vload))", f"wrdata {RIPPLE_FILE} ripple_a_per_v"]
     for name, inst in RIPPLE_CAPS.items():
         body += [f"alter @c.{inst}.c1[w]=1e-3", "ac lin 1 1meg 1meg",
                  "let re1 = real(i(vload))", "let im1 = imag(i(vload))",
@@ -115,7 +121,7 @@ def run():
     out["untrimmed_tc_dev_pct"] = measure.tc_deviation_pct(temps, [values[t][0] for t in temps], max_step=1.0)
     print(f"untrimmed_err_pct = {out['untrimmed_err_pct']:.6g}", flush=True)
 
-    slope, level, itest_at = trim_codes(m)
+    slope, level, itest_at, _ = trim_codes(m)
     codes = fixture.pin_levels(slope.code, level.code, "off")
 
     # trimmed, test off: the load-diode current over temperature at 3.3 V; the state at the

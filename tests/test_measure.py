@@ -231,3 +231,43 @@ def test_crossing_refuses_bad_input():
         m.crossing(x[::-1], np.linspace(0, 3.3, 11), 1.65)
     with pytest.raises(m.MeasureError):
         m.crossing(x, np.linspace(0, 3.3, 10), 1.65)
+
+
+# --- binary-weighted arrays: DNL and INL ------------------------------------------------------
+def test_dnl_ideal_is_zero():
+    dnl, _, inl, _ = m.binary_dnl_inl([1, 2, 4, 8, 16, 32, 64])
+    assert abs(dnl) < 1e-12 and abs(inl) < 1e-12
+
+
+def test_dnl_one_unit_short_known_answer():
+    # bit 3 with 7 units: LSB = 126/127; the step at 16 is 16 - 14 = 2 units, DNL 2*127/126 - 1;
+    # INL at 8 is 7*127/126 - 8
+    dnl, code, inl, icode = m.binary_dnl_inl([1, 2, 4, 7, 16, 32, 64])
+    assert dnl == pytest.approx(2 * 127 / 126 - 1, rel=1e-9) and code == 16
+    assert inl == pytest.approx(7 * 127 / 126 - 8, rel=1e-9) and icode == 8
+
+
+def test_dnl_factor_two_and_sign():
+    # 4 bits with bit 2 doubled: LSB 19/15; steps at 4 (+5 units) and 8 (-3 units):
+    # the worst is the falling step, -3*15/19 - 1, negative
+    dnl, code, _, _ = m.binary_dnl_inl([1, 2, 8, 8])
+    assert dnl == pytest.approx(-3 * 15 / 19 - 1, rel=1e-9) and code == 8
+
+
+def test_dnl_worst_in_both_orders():
+    a = m.binary_dnl_inl([1, 2.3, 4, 8, 15.4, 32])   # small error low, large error high
+    b = m.binary_dnl_inl([1, 2.6, 4, 8, 15.7, 32])   # larger error low, smaller high
+    brute = []
+    for w in ([1, 2.3, 4, 8, 15.4, 32], [1, 2.6, 4, 8, 15.7, 32]):
+        out = [sum(wk for k, wk in enumerate(w) if c >> k & 1) for c in range(64)]
+        lsb = out[-1] / 63
+        steps = [(out[c] - out[c - 1]) / lsb - 1 for c in range(1, 64)]
+        brute.append(max(steps, key=abs))
+    assert a[0] == pytest.approx(brute[0], rel=1e-9) and b[0] == pytest.approx(brute[1], rel=1e-9)
+    assert abs(a[0]) != pytest.approx(abs(b[0]), rel=1e-3)
+
+
+def test_dnl_refuses_bad_input():
+    for bad in ([], [1.0], [1, float("nan"), 4], [0, 0, 0], "abc", [[1, 2], [3, 4]]):
+        with pytest.raises(m.MeasureError):
+            m.binary_dnl_inl(bad)
