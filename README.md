@@ -27,9 +27,10 @@ trim the output is to hold ±1.5 % from -40 to 105 C while the supply ripples.
 
 ## Results
 
-Figures from the sign-off runs of this landing (`signoff run signoff/durac.toml`, spec 444 s and
-its planted fault 57 s; `signoff run signoff/durac_core.toml`, both run by `make check`, 8.5 min
-on 8 cores). Every bench simulates the drawn core (durac_cores, durac_ota, durac_miller) as its
+Figures from the sign-off runs of commit 84c0496 (`signoff run signoff/durac.toml`, spec 670 s
+and its two planted faults 70 s; `signoff run signoff/durac_core.toml`, both run by `make check`,
+12.5 min on 8 cores). docs/datasheet.md gives them by view (model, schematic, extracted) with the
+untrimmed spread beside the trimmed one. Every bench simulates the drawn core (durac_cores, durac_ota, durac_miller) as its
 extracted view (`make extracted`: signoff's extraction with the schematic's selft=0 on each
 npn13G2, fingers merged) and the five undrawn leaves as schematics; signoff's table calls a row
 "met on the schematic" while any leaf is undrawn. Each trimmed figure comes from the whole macro
@@ -60,11 +61,17 @@ every row not met, with its reason.
 | untrimmed deviation over -40..105 C | — | tt 1.96 %, slow_cold 2.05 %, fast_hot 1.90 %; samples 1.20..2.77 % | trim bench |
 | codes (slope, level) | — | tt 78, 93; slow_cold 79, 112; fast_hot 78, 72; samples 71..87, 71..117 | trim bench |
 | core area (durac_cores + 2 x durac_ota + durac_miller) | — | 117,971 um2 (37,001 + 2 x 30,180 + 20,610) | durac_core.toml |
-| model_agree | 0.4 % | not built | — |
+| model_agree: model against transistors, trimmed output over -40..105 C | 0.4 % | 0.0050 % (model codes 78, 93, as the transistors') | model bench, tt |
+| model_yield (stretch): 200 model samples trimmed, inside ±1.5 % over -40..105 C at 3.0-3.6 V | 99 % | 100 %; worst 0.70 % | model bench, tt (block mismatch from 12 seeded runs) |
+| slope_dnl, level_dnl: mirrors' DNL from their bit weights | 0.5 LSB | 4.4e-5 LSB (slope, slow_cold), 3.7e-5 LSB (level, fast_hot) | mirror bench |
 
 The trim bench takes 70 s at tt on one core of an otherwise idle machine (24 ngspice processes;
-bench run outside signoff). Runs at the crossings (ss at -40 C and 3.6 V, ff at 105 C and 3.0 V)
-are in docs/crossings.md. `make check` took 8.5 min on 8 cores at this landing; `.ci/run` adds the
+bench run outside signoff); the model bench 252 s at tt with its twelve mismatch runs four at a
+time (4.3 min wall, 11.4 min of processor time; `signoff sim signoff/durac.toml model --corner tt`). The planted faults:
+ota_inputs_swapped (fails op_balance), slope_bit3_seven_units (bit 3 of the slope mirror drawn
+with 7 units: slope_dnl reads 1.016 LSB and the model's sw3 moves from 8/64 to 7/64) and, in
+durac_core.toml, layout_q2_emitter_open (fails LVS). Runs at the crossings (ss at -40 C and 3.6 V, ff at 105 C and 3.0 V)
+are in docs/crossings.md. `make check` took 12.5 min on 8 cores at this landing; `.ci/run` adds the
 installs and the build of a clean clone to it.
 
 ## Pins (durac_top)
@@ -83,7 +90,7 @@ installs and the build of a clean clone to it.
     make demo     # the main job: netlists, the drawn core's layout and extracted view, then the trim bench at tt (codes and figures)
     make check    # the tests: pytest, `signoff run` on every configuration in signoff/, then signoff/pending
 
-Both install the pinned Python packages they import (numpy, scipy, pytest, klayout) and build the
+Both install the pinned Python packages they import (numpy, scipy, pytest, klayout, matplotlib) and build the
 netlists, the layout and the extracted view first. `.ci/run` runs `make check` from a clean clone.
 
 ## Tools it needs
@@ -92,8 +99,9 @@ netlists, the layout and the extracted view first. `.ci/run` runs `make check` f
   (signoff/durac.limits.toml and signoff/durac_core.limits.toml, locked) through the project's
   benches, and the drawn core's DRC and LVS. Only a last line `SIGNOFF PASS` is signed off;
   `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
-- ngspice 45, xschem, Magic and Netgen (through signoff), the IHP SG13G2 kit under `$PDK_ROOT`,
-  Python 3 with numpy, scipy and the klayout module (the layout script's GDS), make; the KLayout
+- ngspice 45, xschem, Magic and Netgen (through signoff), OpenVAF (the model bench compiles
+  model/durac.va), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, the klayout
+  module (the layout script's GDS) and matplotlib (the datasheet's plots), make; the KLayout
   program for `make picture` (docs/core_layout.png, from layout/core_png.py).
 
 ## Layout of the project
@@ -113,9 +121,16 @@ netlists, the layout and the extracted view first. `.ci/run` runs `make check` f
   test floor's CSV of readings (temp_c and two current columns, any order);
   `python3 -m trim level --reader "COMMAND"` (or `--table LEVEL.csv`) the level code from
   readings of ITEST. The benches call the same functions (`trim.procedure`).
+- `model/durac.va` the Verilog-A model of the whole macro (OpenVAF), the view an integrator
+  simulates: ports as durac_top, equations and parameters in `model/README.md`; its coefficients
+  come from the model bench (`benches/model_bench.py`, `benches/blocks.py`), which measures each
+  block's transfer in the macro at the corner, holds the trimmed model against the transistors and
+  runs the 200-sample trim yield; `model/durac_tt.spice` is the model card of the typical corner
+  that the sign-off run wrote.
 - `tests/` pytest tests; `tests/cases/` the project's own test inputs; `tests/faults/` planted
   faults (patches applied to a copy by signoff).
 - `signoff/` the configurations (durac.toml, durac_core.toml), the locked limits, and `pending`:
   every row or part not met yet, with its reason and best figure.
-- `docs/` the design review table, design failures, the runs at the crossings, the core's layout
-  picture.
+- `docs/` the datasheet (`docs/datasheet.md`) and its plots (generated by `docs/plots.py`, `make
+  plots` after `make check`), the design review table, design failures, the runs at the
+  crossings, the core's layout picture.
