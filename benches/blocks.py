@@ -108,7 +108,8 @@ def curves(m, vdd=VDD_NOM, readings=None, name="blk"):
     """The temperature curves, each a `dc temp` sweep over -40..105 C from the last solution (27 C):
     ISUM at SLOPE 0 and 64 with the output at LEVEL 128, and (unless `readings`, the trim bench's
     {mode: {T: ITEST}} from the same state, is given) ITEST in the ptat and ctat modes. Returns
-    {T: (I_P, I_C, gain128, ITEST ptat, ITEST ctat)} and leaves the state at 27 C, SLOPE 64."""
+    {T: (I_P, I_C, gain128, ITEST ptat, ITEST ctat, IOUT)}, IOUT being the output at the untrimmed
+    codes (SLOPE 64, LEVEL 128), and leaves the state at 27 C."""
     home = m.snapshot()
     found = {}
     for slope in (0, SLOPE_AT):
@@ -130,7 +131,8 @@ def curves(m, vdd=VDD_NOM, readings=None, name="blk"):
     for t in temps:
         i_p = found[0][t][0]
         i_c = found[SLOPE_AT][t][0] - i_p
-        out[t] = (i_p, i_c, found[SLOPE_AT][t][1] / found[SLOPE_AT][t][0], readings["ptat"][t], readings["ctat"][t])
+        i_sum, i_out = found[SLOPE_AT][t]
+        out[t] = (i_p, i_c, i_out / i_sum, readings["ptat"][t], readings["ctat"][t], i_out)
     return out
 
 

@@ -1,5 +1,5 @@
 """Measurements of the Durac benches: settling, deviation over temperature, line, ripple, loop margins,
-switching points.
+switching points, trim-array linearity, the model's agreement and the yield's band.
 
 Each function refuses a missing, empty, non-finite or mis-shaped input with MeasureError, so a
 failed simulation never reads as a met figure (design review R9).
@@ -188,3 +188,23 @@ def binary_dnl_inl(weights):
     inl = out / lsb - code
     i, j = int(np.argmax(np.abs(dnl))), int(np.argmax(np.abs(inl)))
     return float(dnl[i]), i + 1, float(inl[j]), j
+
+
+def largest_rel_diff_pct(values, reference):
+    """Largest |values / reference - 1| in %, point by point (the model against the transistors on
+    one temperature grid)."""
+    v = _array(values, "values")
+    r = _array(reference, "reference")
+    if v.size != r.size:
+        raise MeasureError(f"values and reference hold {v.size} and {r.size} points")
+    if np.any(r == 0):
+        raise MeasureError("reference holds a zero")
+    return float(np.max(np.abs(v / r - 1)) * 100)
+
+
+def band_dev_pct(values, target):
+    """Largest |value / target - 1| in %: how far a trimmed output strays from its target."""
+    v = _array(values, "values")
+    if not target > 0:
+        raise MeasureError(f"target {target!r} is not positive")
+    return float(np.max(np.abs(v / target - 1)) * 100)

@@ -66,7 +66,6 @@ BAND = 0.015               # the yield's band about 10 uA
 YIELD_VDD = (3.0, 3.3, 3.6)
 SUPPLY_STEP = 0.1          # the supply sensitivity's steps from 3.3 V
 MISMATCH_LIBS = {"mos_tt", "res_typ", "cap_typ", "hbt_typ"}   # corner sections with a _mismatch twin
-PINS = fixture.TOP_PINS
 
 
 class Need(Exception):
@@ -88,8 +87,9 @@ def compile_model(folder):
 
 def model_deck(header, osdi, instances, vdd, analysis, reads):
     """Instances of the model, each in the fixture of benches/fixture.py (IOUT into the diode-connected
-    hv NMOS with 2 pF, ITEST held at 1.0 V through 1 kOhm, pins through 1 kOhm from VDD or VSS).
-    instances: [(params, codes)]; reads: [(vector, file)] written by wrdata after `analysis`."""
+    hv NMOS with 2 pF, ITEST held at 1.0 V through 1 kOhm; the pins, which draw no current, on a node
+    1 kOhm from VDD or from VSS). instances: [(params, codes)]; reads: [(vectors, file)] written by
+    wrdata after `analysis`, 40 vectors a file."""
     lines = ["* Durac model in its fixture", f".include {header}", f"VDD vdd 0 dc {vdd:g}",
              "RHI hi vdd 1k", "RLO lo 0 1k"]
     for i, (params, codes) in enumerate(instances):
@@ -114,12 +114,13 @@ class ModelRun:
     def __init__(self, folder, header, osdi):
         self.folder, self.header, self.osdi, self.n = folder, header, osdi, 0
 
-    def sweep(self, instances, vdd, what, name, t_range=(-40, 105)):
-        """`dc temp` over t_range in 1 C steps; returns, per instance, {T: current} of `what`
-        ('load' or 'test')."""
+    def sweep(self, instances, vdd, name, t_range=(-40, 105)):
+        """`dc temp` over t_range in 1 C steps; returns, per instance, {"load": {T: IOUT's current
+        into the load}, "test": {T: ITEST's current into the tester}}."""
         self.n += 1
         step = f"m{self.n:02d}_{name}"
-        vec = [f"i(vl{i})" if what == "load" else f"i(vt{i})" for i in range(len(instances))]
+        n = len(instances)
+        vec = [f"i(vl{i})" for i in range(n)] + [f"i(vt{i})" for i in range(n)]
         deck = model_deck(self.header, self.osdi, instances, vdd, f"dc temp {t_range[0]} {t_range[1]} 1",
                           [(vec, step)])
         _, log, _ = steps.run(self.folder, step, deck)
@@ -132,15 +133,14 @@ class ModelRun:
         temps = next(iter(table.values()))
         if len(temps) != t_range[1] - t_range[0] + 1:
             raise steps.StepError(f"step {step}: {len(temps)} temperatures, expected {t_range[1] - t_range[0] + 1}")
-        out = []
-        for v in vec:
-            if v not in table:
-                raise steps.StepError(f"step {step}: no column {v}")
-            out.append({round(t, 6): x for t, x in zip(temps, table[v])})
-        return out
+        missing = [v for v in vec if v not in table]
+        if missing:
+            raise steps.StepError(f"step {step}: no column {missing[0]}")
+        return [{what: {round(t, 6): x for t, x in zip(temps, table[f"i({pre}{i})"])}
+                 for what, pre in (("load", "vl"), ("test", "vt"))} for i in range(n)]
 
 
-def model_trim(run, params_list, log=print, name="trim"):
+def model_trim(run, params_list, name="trim"):
     """The procedure on each model sample's ITEST readings; returns one dict a sample: slope, level
     (None when the procedure refused it, with 'why'), untrimmed {T: IOUT} at the untrimmed codes
     and 3.3 V, readings {mode: {T: ITEST}}."""
@@ -149,12 +149,11 @@ def model_trim(run, params_list, log=print, name="trim"):
     for p in params_list:
         inst += [(p, fixture.pin_levels(*UNTRIMMED, "ptat")), (p, fixture.pin_levels(*UNTRIMMED, "ctat")),
                  (p, fixture.pin_levels(*UNTRIMMED, "off"))]
-    test = run.sweep(inst, VDD_NOM, "test", f"{name}_read")
-    load = run.sweep(inst, VDD_NOM, "load", f"{name}_untrimmed")
+    got = run.sweep(inst, VDD_NOM, f"{name}_read")
     out = []
     for i in range(n):
-        r = {"ptat": test[3 * i], "ctat": test[3 * i + 1]}
-        rec = {"readings": r, "untrimmed": load[3 * i + 2], "slope": None, "level": None, "why": ""}
+        r = {"ptat": got[3 * i]["test"], "ctat": got[3 * i + 1]["test"]}
+        rec = {"readings": r, "untrimmed": got[3 * i + 2]["load"], "slope": None, "level": None, "why": ""}
         try:
             rows = [(t, r["ptat"][t], r["ctat"][t]) for t in procedure.T_POINTS]
             rec["slope"] = procedure.slope_code(procedure.check_readings(rows)).code
@@ -184,9 +183,9 @@ def model_trim(run, params_list, log=print, name="trim"):
         if not wanted:
             break
         inst = [(params_list[i], fixture.pin_levels(out[i]["slope"], c, "out")) for i, c in wanted]
-        values = run.sweep(inst, VDD_NOM, "test", f"{name}_level{round_}", t_range=(27, 27))
+        values = run.sweep(inst, VDD_NOM, f"{name}_level{round_}", t_range=(27, 27))
         for (i, c), v in zip(wanted, values):
-            cache[i][c] = v[T_REF]
+            cache[i][c] = v["test"][T_REF]
     else:
         raise steps.StepError("the model's level step did not finish in 5 rounds")
     return out
@@ -195,7 +194,7 @@ def model_trim(run, params_list, log=print, name="trim"):
 def trimmed_curves(run, params_list, codes_list, vdd, name):
     """The output over -40..105 C at `vdd`, each sample at its (slope, level) codes."""
     inst = [(p, fixture.pin_levels(s, lv, "off")) for p, (s, lv) in zip(params_list, codes_list)]
-    return run.sweep(inst, vdd, "load", name)
+    return [got["load"] for got in run.sweep(inst, vdd, name)]
 
 
 # --- the kit's mismatch, one sample a process ---------------------------------------------------
@@ -224,7 +223,8 @@ def sample_header(text, seed):
 
 
 def characterise(m, readings=None, name="blk"):
-    """The blocks' coefficients from the last solution (27 C, 3.3 V, untrimmed codes)."""
+    """The blocks' coefficients from the last solution (27 C, 3.3 V, untrimmed codes); returns
+    (params, fit residuals, the untrimmed output {T: IOUT} from the same sweeps)."""
     home = m.snapshot()
     table = blocks.curves(m, VDD_NOM, readings, name=name)
     m.restore(home)
@@ -232,7 +232,8 @@ def characterise(m, readings=None, name="blk"):
     m.restore(home)
     level_w = blocks.level_weights(m, T_REF, VDD_NOM)
     m.restore(home)
-    return blocks.coefficients(table, slope_w, level_w)
+    params, resid = blocks.coefficients(table, slope_w, level_w)
+    return params, resid, {t: row[5] for t, row in table.items()}
 
 
 def mismatch_run(args):
@@ -250,7 +251,7 @@ def mismatch_run(args):
     try:
         _, first, _ = m.op(fixture.pin_levels(*UNTRIMMED, "off"), T_REF, VDD_NOM, [blocks.ISUM, blocks.LOAD],
                            name="start")
-        params, resid = characterise(m, name="blk")
+        params, _, _ = characterise(m, name="blk")
         # R25: the same codes read again at the end, in a process of its own, give the same draw
         _, again, _ = m.op(fixture.pin_levels(*UNTRIMMED, "off"), T_REF, VDD_NOM, [blocks.ISUM, blocks.LOAD],
                            name="again")
@@ -265,8 +266,9 @@ def mismatch_run(args):
 
 # --- the bench ----------------------------------------------------------------------------------
 
-def worst_rel(a, b, temps):
-    return max(abs(a[t] / b[t] - 1) for t in temps) * 100
+def agree(model, transistors, temps):
+    """The model against the transistors on the temperature grid, % (measure.largest_rel_diff_pct)."""
+    return measure.largest_rel_diff_pct([model[t] for t in temps], [transistors[t] for t in temps])
 
 
 def run():
@@ -282,7 +284,7 @@ def run():
     slope, level, itest_at, readings = trim_codes(m)
     codes_tr = (slope.code, level.code)
     m.restore(home)
-    params, resid = characterise(m, readings)
+    params, resid, i_untrimmed = characterise(m, readings)
     m.restore(home)
     values = m.sweep_temp(fixture.pin_levels(*codes_tr, "off"), VDD_NOM, [blocks.LOAD, "-i(vdd)"], name="trimmed")
     at_27 = m.t0_snap
@@ -298,8 +300,6 @@ def run():
     params["ro0"] = itest_at[level.code] / i33
     params["idd0"] = values[T_REF][1] - i33
     params["vnom"] = VDD_NOM
-    i_untrimmed = {t: v[0] for t, v in m_untrimmed(m, home).items()}
-    m.restore(home)
     for k, v in sorted(params.items()):
         print(f"# model coefficient {k} = {v:.8g}")
     write_card(os.path.join(folder, "durac_card.spice"), params)
@@ -314,11 +314,11 @@ def run():
         raise steps.StepError(f"the procedure refused the nominal model: {own['why']}")
     at_tr, at_own = trimmed_curves(mr, [params, params], [codes_tr, (own["slope"], own["level"])], VDD_NOM,
                                    "nominal_trimmed")
-    out["agree_pct"] = worst_rel(at_tr, i_tr, temps)
-    out["agree_own_pct"] = worst_rel(at_own, i_tr, temps)
-    out["agree_untrimmed_pct"] = worst_rel(own["untrimmed"], i_untrimmed, temps)
+    out["agree_pct"] = agree(at_tr, i_tr, temps)
+    out["agree_own_pct"] = agree(at_own, i_tr, temps)
+    out["agree_untrimmed_pct"] = agree(own["untrimmed"], i_untrimmed, temps)
     for mode in ("ptat", "ctat"):
-        out[f"agree_{mode}_read_pct"] = worst_rel(own["readings"][mode], readings[mode], temps)
+        out[f"agree_{mode}_read_pct"] = agree(own["readings"][mode], readings[mode], temps)
     out["slope_code"], out["level_code"] = codes_tr
     out["model_slope_code"], out["model_level_code"] = own["slope"], own["level"]
     out["trimmed_tc_dev_pct"] = measure.tc_deviation_pct(temps, [i_tr[t] for t in temps], max_step=1.0)
@@ -327,8 +327,6 @@ def run():
     out["model_iout_err_pct"] = (at_own[T_REF] / procedure.TARGET_A - 1) * 100
     out["model_untrimmed_err_pct"] = (own["untrimmed"][T_REF] / procedure.TARGET_A - 1) * 100
     out["model_line_pct"] = abs(params["kv"]) * 0.6 * 100
-    print_figures(out)
-    out = {}
 
     # 3. mismatch of the blocks, then the model's yield
     with open(m.header) as f:
@@ -366,7 +364,7 @@ def run():
         err_u = (r["untrimmed"][T_REF] / procedure.TARGET_A - 1) * 100
         worst = None
         if i in curves:
-            worst = max(abs(c[t] / procedure.TARGET_A - 1) for c in curves[i] for t in temps) * 100
+            worst = measure.band_dev_pct([c[t] for c in curves[i] for t in temps], procedure.TARGET_A)
             passed += worst <= BAND * 100
         rows.append([i + 1, f"{err_u:.5f}", "" if worst is None else f"{worst:.5f}",
                      "" if r["slope"] is None else r["slope"], "" if r["level"] is None else r["level"],
@@ -395,12 +393,6 @@ def write_card(path, params):
     lines += [f"+ {k}={v:.10g}" for k, v in sorted(params.items())]
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
-
-
-def m_untrimmed(m, home):
-    """The transistors' untrimmed output over temperature at 3.3 V, from the home state."""
-    m.restore(home)
-    return m.sweep_temp(fixture.pin_levels(*UNTRIMMED, "off"), VDD_NOM, [blocks.LOAD], name="untrimmed")
 
 
 if __name__ == "__main__":

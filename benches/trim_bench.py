@@ -34,9 +34,9 @@ VDD_LINE = [round(3.0 + 0.05 * k, 4) for k in range(13)]   # 3.0 .. 3.6 V
 T_REF = 27.0
 T_POWERUP = 40e-6
 REREAD = 1e-6            # the same codes read in two processes agree within this share (R25)
+RIPPLE_FILE = "ripple_ac.txt"   # written in the run's folder by the ripple step (docs/plots.py)
 # estimated wire loads whose 1 MHz ripple share is printed (R4): the instance's cap_cmim C1,
 # and the width (um) that removes it
-RIPPLE_FILE = "ripple_ac.txt"   # written in the run's folder by the ripple step
 RIPPLE_CAPS = {
     "cw_pgp": "xtop.xcw_pgp",
     "cw_pgc": "xtop.xcw_pgc",
@@ -51,21 +51,19 @@ def trim_codes(m, log=print):
     readings {level code: ITEST}, test-mode curves {mode: {T: ITEST}} over -40..105 C)."""
     # step 1: I_PTAT and I_CTAT on ITEST at the three trim temperatures, each mode one step (a
     # sweep over -40..105 C, of which the procedure reads the three points)
-    found, curves = {}, {}
+    curves = {}
     home = m.snapshot()          # each reading mode starts from the test-off solution
     for mode in ("ptat", "ctat"):
         m.restore(home)
         codes = fixture.pin_levels(UNTRIMMED[0], UNTRIMMED[1], mode)
         values = m.sweep_temp(codes, VDD_NOM, ["i(vtest)"], name=f"read_{mode}")
         curves[mode] = {t: v[0] for t, v in values.items()}
-        for t in procedure.T_POINTS:
-            found[(mode, t)] = values[round(t, 6)][0]
     rows = []
     for t in procedure.T_POINTS:
-        ip, ic = found[("ptat", t)], found[("ctat", t)]
+        ip, ic = curves["ptat"][round(t, 6)], curves["ctat"][round(t, 6)]
         rows.append((t, ip, ic))
         log(f"# reading T={t:g} C: I_PTAT={ip * 1e6:.5f} uA, I_CTAT={ic * 1e6:.5f} uA")
-    ratio = found[("ptat", 105.0)] / found[("ptat", 27.0)]
+    ratio = curves["ptat"][105.0] / curves["ptat"][27.0]
     log(f"ip_ratio_105_27 = {ratio:.6g}")
     if not 1.2 <= ratio <= 1.3:
         raise SystemExit(f"I_P(105)/I_P(27) = {ratio:.4f} outside 1.2..1.3: the temperature did not move")

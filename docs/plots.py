@@ -44,6 +44,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402  (ripple_pct_per_v, band_dev_pct: the benches' own measurements)
 import steps  # noqa: E402  (read_table, figures, check_log: the benches' own readers)
 
 TARGET_A = 10e-6
@@ -165,8 +166,11 @@ def read_ripple(folder):
 
 
 def ripple_pct_per_v(a_per_v, i_dc):
-    """|i_ac| per volt of ripple as a share of the dc current, in %/V."""
-    return 100.0 * a_per_v / i_dc
+    """|i_ac| per volt of ripple as a share of the dc current, in %/V (measure.ripple_pct_per_v)."""
+    try:
+        return measure.ripple_pct_per_v(a_per_v, i_dc)
+    except measure.MeasureError as exc:
+        raise PlotError(f"ripple: {exc}") from None
 
 
 def read_values(path):
@@ -232,8 +236,12 @@ def read_untrimmed_log(path):
 
 
 def worst_dev_pct(amps):
-    """The largest |I(T)/10 uA - 1| in %: the model's trimmed_dev_pct, on a transistor sweep."""
-    return max(abs(i / TARGET_A - 1) for i in amps) * 100
+    """The largest |I(T)/10 uA - 1| in %: the model's trimmed_dev_pct, on a transistor sweep
+    (measure.band_dev_pct, as the model bench takes it)."""
+    try:
+        return measure.band_dev_pct(amps, TARGET_A)
+    except measure.MeasureError as exc:
+        raise PlotError(f"trimmed sweep: {exc}") from None
 
 
 def read_samples(run_dir, values):

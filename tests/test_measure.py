@@ -271,3 +271,34 @@ def test_dnl_refuses_bad_input():
     for bad in ([], [1.0], [1, float("nan"), 4], [0, 0, 0], "abc", [[1, 2], [3, 4]]):
         with pytest.raises(m.MeasureError):
             m.binary_dnl_inl(bad)
+
+
+
+# --- the model's agreement and the yield's band -----------------------------------------------
+def test_agreement_known_answer_both_orders():
+    ref = [10e-6, 10e-6, 10e-6]
+    # 0.1 % low at the first point, 0.3 % high at the last, in either order
+    assert m.largest_rel_diff_pct([9.99e-6, 10e-6, 10.03e-6], ref) == pytest.approx(0.3, rel=1e-9)
+    assert m.largest_rel_diff_pct([10.03e-6, 10e-6, 9.99e-6], ref) == pytest.approx(0.3, rel=1e-9)
+    # a factor of 2 reads as 100 %, and a sign flip as 200 %
+    assert m.largest_rel_diff_pct([20e-6], [10e-6]) == pytest.approx(100.0)
+    assert m.largest_rel_diff_pct([-10e-6], [10e-6]) == pytest.approx(200.0)
+
+
+def test_agreement_refuses_bad_input():
+    for a, b in (([1.0, 2.0], [1.0]), ([], []), ([1.0], [0.0]), ([float("nan")], [1.0]), (["x"], [1.0])):
+        with pytest.raises(m.MeasureError):
+            m.largest_rel_diff_pct(a, b)
+
+
+def test_band_known_answer_both_orders():
+    assert m.band_dev_pct([9.9e-6, 10.05e-6], 10e-6) == pytest.approx(1.0, rel=1e-9)
+    assert m.band_dev_pct([10.05e-6, 9.9e-6], 10e-6) == pytest.approx(1.0, rel=1e-9)
+    assert m.band_dev_pct([20e-6], 10e-6) == pytest.approx(100.0)
+    assert m.band_dev_pct([-10e-6], 10e-6) == pytest.approx(200.0)
+
+
+def test_band_refuses_bad_input():
+    for values, target in (([], 10e-6), ([float("inf")], 10e-6), ([1e-5], 0.0), ("abc", 1e-5)):
+        with pytest.raises(m.MeasureError):
+            m.band_dev_pct(values, target)

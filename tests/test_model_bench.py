@@ -85,6 +85,7 @@ class EquationRun:
 
     @staticmethod
     def current(p, codes, t, what):
+        """IOUT's current into the load ('load') or ITEST's into the tester ('test')."""
         dt = t - 27.0
         i_p = p["ip0"] * (1 + p["ip1"] * dt)
         i_c = p["ic0"] * (1 + p["ic1"] * dt)
@@ -96,10 +97,11 @@ class EquationRun:
             return i_a * (1 - en * s1)
         return en * ((1 - s1) * ((1 - s0) * i_p + s0 * i_c) + s1 * i_a)
 
-    def sweep(self, instances, vdd, what, name, t_range=(-40, 105)):
+    def sweep(self, instances, vdd, name, t_range=(-40, 105)):
         self.n += 1
         temps = range(t_range[0], t_range[1] + 1)
-        return [{float(t): self.current(p, c, t, what) for t in temps} for p, c in instances]
+        return [{what: {float(t): self.current(p, c, t, what) for t in temps} for what in ("load", "test")}
+                for p, c in instances]
 
 
 def ideal(**kw):
@@ -114,17 +116,17 @@ def test_model_trim_known_codes():
     # k = (4e-6 * 3.3e-3) / (6e-6 * 2e-3) = 1.1: slope 70 (70.4); ISUM(70) = 10.5625 uA, so the
     # level code is 114 (9.985 uA; 115 gives 10.026 uA)
     run = EquationRun()
-    recs = mb.model_trim(run, [ideal(), ideal(ip0=4.2e-6)], log=lambda s: None)
+    recs = mb.model_trim(run, [ideal(), ideal(ip0=4.2e-6)])
     assert (recs[0]["slope"], recs[0]["level"]) == (70, 114)
     # 5 % more I_P: k = 1.155 (code 73.9, so 74), ISUM(74) = 11.1375 uA, level 102 (10.006 uA;
     # 101 gives 9.963 uA, 103 10.050 uA)
     assert recs[1]["slope"] == 74 and recs[1]["level"] == 102
     assert recs[0]["untrimmed"][27.0] == pytest.approx(10e-6, rel=1e-12)
-    # readings sweep, untrimmed sweep, two level rounds (128, then the neighbours)
-    assert run.n == 4
+    # one sweep for the readings and the untrimmed output, two level rounds (128, then the neighbours)
+    assert run.n == 3
 
 
 def test_model_trim_records_a_refused_part():
-    recs = mb.model_trim(EquationRun(), [ideal(ip0=8e-6), ideal()], log=lambda s: None)
+    recs = mb.model_trim(EquationRun(), [ideal(ip0=8e-6), ideal()])
     assert recs[0]["level"] is None and recs[0]["why"].startswith("slope:")
     assert recs[1]["level"] == 114

@@ -67,7 +67,10 @@ every row not met, with its reason.
 
 The trim bench takes 70 s at tt on one core of an otherwise idle machine (24 ngspice processes;
 bench run outside signoff); the model bench 252 s at tt with its twelve mismatch runs four at a
-time (4.3 min wall, 11.4 min of processor time; `signoff sim signoff/durac.toml model --corner tt`). The planted faults:
+time (4.3 min wall, 11.4 min of processor time; `signoff sim signoff/durac.toml model --corner tt`
+on 84c0496). The later bench, with one model process a step where 84c0496 ran two and the
+untrimmed sweep taken once, gave the same figures, model card and samples in 306 s by the same
+command (the 54 s between the two runs is not traced). The planted faults:
 ota_inputs_swapped (fails op_balance), slope_bit3_seven_units (bit 3 of the slope mirror drawn
 with 7 units: slope_dnl reads 1.016 LSB and the model's sw3 moves from 8/64 to 7/64) and, in
 durac_core.toml, layout_q2_emitter_open (fails LVS). Runs at the crossings (ss at -40 C and 3.6 V, ff at 105 C and 3.0 V)
