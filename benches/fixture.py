@@ -62,12 +62,54 @@ def pin_levels(slope, level, test):
 OP_STEPPING = "optran 1 1 1 0 2n 0"
 NEWTON_ONLY = "optran 1 0 0 0 2n 0"
 
+# Where the npn13G2 units sit in durac_top: durac_cores inside durac_gen
+NPN_CELL, NPN_PATH = "durac_cores", "xtop.xgen.xcores"
+
+
+def npn_instances(netlist, cell=NPN_CELL):
+    """The npn13G2 instance names inside `cell`'s .subckt of a netlist file (schematic or
+    extracted: the extracted view renames them), lower case as ngspice flattens them. A missing
+    file, a missing cell or a cell with no npn13G2 is refused: the hot operating point needs them."""
+    if not os.path.isfile(netlist):
+        raise SystemExit(f"netlist {netlist} is missing")
+    inside, found, seen_cell = False, [], False
+    with open(netlist) as f:
+        for raw in f:
+            words = raw.split()
+            if not words or words[0].startswith("*"):
+                continue
+            key = words[0].lower()
+            if key == ".subckt":
+                inside = len(words) > 1 and words[1].lower() == cell.lower()
+                seen_cell = seen_cell or inside
+            elif key == ".ends":
+                inside = False
+            elif inside and key.startswith("x"):
+                model = next((w for w in reversed(words[1:]) if "=" not in w), "")
+                if model.lower() == "npn13g2":
+                    found.append(key)
+    if not seen_cell:
+        raise SystemExit(f"{netlist} holds no .subckt {cell}")
+    if not found:
+        raise SystemExit(f"{netlist}: .subckt {cell} holds no npn13G2")
+    return found
+
+
+def npn_off(netlist, cell=NPN_CELL, path=NPN_PATH):
+    """.control lines that mark each npn13G2 of `cell` off before an operating point (design
+    review R27). ngspice starts each VBIC junction of the kit's npn13G2 at a critical voltage
+    computed from the card's nominal IS, not the temperature-scaled one, so direct Newton fails
+    when hot (about 100 C and up); 'off' starts the junction at Vbe = 0 instead. It is a starting
+    point, like a .nodeset: it changes no device, and the solution is the converged one."""
+    return [f"alter @q.{path}.{inst}.qnpn13g2[off]=1" for inst in npn_instances(netlist, cell)]
+
 
 def top_deck(title, header, netlist, codes, body, supply="VDD VDD 0 dc 3.3 ac 1",
              tester="VTEST NTEST 0 dc 1.0", nodesets=(), parents=None, options=()):
     """durac_top in its fixture: `codes` is pin_levels(); `body` the .control section's lines;
     `parents` replaces the parent netlists' paths (the loop bench's probed durac_gen);
-    `options`: .option lines of this deck alone (KLU for a power-up, benches/macro.py)."""
+    `options`: .option lines of this deck alone (KLU for a power-up, benches/macro.py).
+    Each npn13G2 is marked off before the deck's first operating point (npn_off, R27)."""
     parents = parents or [os.path.join(ROOT, "netlist", f) for f in PARENTS]
     for p in parents:
         if not os.path.isfile(p):
@@ -91,6 +133,6 @@ def top_deck(title, header, netlist, codes, body, supply="VDD VDD 0 dc 3.3 ac 1"
     lines += [f"R_{p} {p} {'VDD' if codes[p] else '0'} 1k" for p in CODE_PINS]
     lines += list(nodesets)
     lines += list(options)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", OP_STEPPING] + list(body)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", OP_STEPPING] + npn_off(netlist) + list(body)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

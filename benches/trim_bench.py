@@ -9,6 +9,8 @@ reads them ("name = value"):
   tc_dev_pct           max |I(T) - I(27)| / I(27), 3.3 V, -40..105 C in 1 C steps
   line_pct             (max - min) / I(3.3 V), VDD 3.0..3.6 V at the corner's temperature
   psr_1mhz_pct_per_v, psr_20mhz_pct_per_v   |i_ac| / I_dc per volt of VDD, corner supply and temperature
+  idd_30_ua, idd_33_ua, idd_36_ua, idd_max_ua   VDD current less IOUT at 3.0, 3.3, 3.6 V and the
+                       largest over 3.0..3.6 V, corner temperature, trimmed codes, test off (R28)
 and for the datasheet slope_code, level_code, untrimmed_err_pct, untrimmed_tc_dev_pct,
 itest_vs_load_pct, idd_op_ua and the 1 MHz ripple contributions (R4). Checks of R9 and R25: every
 step refuses a failed or fallback analysis and a short sweep; the chosen codes are read again in a
@@ -147,16 +149,23 @@ def run():
             raise SystemExit(f"corner temperature {t_corner:g} C is neither 27 C nor an end of the grid")
     at_corner_t = m.snapshot()
     line = {VDD_NOM: values[t_corner][0]} if t_corner in values else {}
+    supply = {VDD_NOM: values[t_corner][1] - values[t_corner][0]} if t_corner in values else {}
     chains = {}
     for end in (min(VDD_LINE), max(VDD_LINE)):
         m.restore(at_corner_t)
-        for v, (i,) in m.supply_to(codes, t_corner, end, name="line").items():
+        for v, (i, i_vdd) in m.supply_to(codes, t_corner, end, prints=("i(vload)", "-i(vdd)"), name="line").items():
             line[v] = i
+            supply[v] = i_vdd - i
         chains[end] = m.snapshot()
     vs = sorted(line)
     if len(vs) != len(VDD_LINE) or any(abs(a - b) > 1e-6 for a, b in zip(vs, VDD_LINE)):
         raise steps.StepError(f"the supply points are {vs}, expected {VDD_LINE}")
     out["line_pct"] = measure.line_pct(vs, [line[v] for v in vs], VDD_NOM)
+    # supply current less the output at the trimmed codes, test off, at the corner's temperature
+    # over the same supply points (R28): at 3.0, 3.3 and 3.6 V, and the largest
+    for v in (3.0, VDD_NOM, 3.6):
+        out[f"idd_{int(round(v * 10))}_ua"] = supply[v] * 1e6
+    out["idd_max_ua"] = max(supply.values()) * 1e6
     # ripple: ac 1 V on VDD at the corner's supply and temperature
     m.restore(chains[vdd_corner] if vdd_corner in chains else at_corner_t)
     step, (i_t,), figs = m.op(codes, t_corner, vdd_corner, ["i(vload)"], ripple(), name="ripple")
