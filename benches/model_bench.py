@@ -24,6 +24,8 @@ measurements at the corner, held against the transistors, and its trim yield.
    coefficients with that covariance (a fixed generator seed), each trimmed by the procedure:
      yield_pct        share of the samples trimmed and inside 10 uA +-1.5 % over -40..105 C at
                       3.0, 3.3 and 3.6 V, %
+     yield_patterns   the number of block-mismatch runs (patterns) the covariance rests on: the
+                      samples span at most yield_patterns - 1 directions of about 45 coefficients
    The per-sample record is written to yield_samples.csv in the run's folder (docs/plots.py):
    untrimmed error at 27 C, trimmed worst deviation from 10 uA, codes, and trimmed (1 when the
    procedure gave codes).
@@ -57,11 +59,15 @@ from trim_bench import trim_codes  # noqa: E402
 VA = os.path.join(fixture.ROOT, "model", "durac.va")
 T_REF = 27.0
 VDD_NOM = 3.3
-N_MISMATCH = 12            # block-mismatch runs
+# block-mismatch runs: the number of mismatch patterns the yield's covariance rests on (R31):
+# 12 in the sign-off run; `make yield` (outside CI) sets DURAC_YIELD_PATTERNS to 60 or more
+N_MISMATCH = int(os.environ.get("DURAC_YIELD_PATTERNS", "12"))
+if N_MISMATCH < 2:
+    raise SystemExit(f"DURAC_YIELD_PATTERNS = {N_MISMATCH}: a covariance needs two mismatch runs or more")
 SEED_BASE = 1000           # their seeds: 1001 .. 1000 + N_MISMATCH (signoff's samples use 1 ..)
 N_YIELD = 200              # model samples of the yield
 YIELD_SEED = 2026          # numpy generator seed of the draws
-WORKERS = 4                # mismatch runs side by side, each in its own folder
+WORKERS = int(os.environ.get("DURAC_YIELD_WORKERS", "4"))   # mismatch runs side by side, each in its own folder
 BAND = 0.015               # the yield's band about 10 uA
 YIELD_VDD = (3.0, 3.3, 3.6)
 SUPPLY_STEP = 0.1          # the supply sensitivity's steps from 3.3 V
@@ -377,6 +383,7 @@ def run():
         w.writerows(rows)
     worst_all = [float(r[2]) for r in rows if r[2] != ""]
     out["yield_pct"] = passed / N_YIELD * 100
+    out["yield_patterns"] = N_MISMATCH
     out["yield_trim_refused"] = N_YIELD - len(ok)
     out["yield_worst_dev_pct"] = max(worst_all) if worst_all else float("nan")
     print_figures(out)

@@ -232,29 +232,24 @@ landing.
    SLOPE0 and LEVEL0 0.557-0.615 VDD, TEST_EN 0.471-0.498 VDD, the two ramps within 0.0002 VDD).
 
 38. **No Newton operating point at 105 C at tt and slow_cold** (op and loop benches, sign-off run
-   of the last landing): `dc temp` carries the live state from 27 C to 105 C (IOUT 10.39 uA at tt,
-   OTA inputs within 0.3 mV), but an `op` at 105 C from that solution diverges to NaN at its first
-   iteration, and so does one from a 60 us power-up at 105 C. Traced to the kit's npn13G2 in
-   ngspice, not to the circuit. Attempts, each recorded here: (1) .nodeset on every node, with and
-   without the npn and rppd thermal and substrate nodes; (2) direct Newton alone, gmin stepping
-   (dynamic, 10 and 50 fixed steps) and source stepping (adaptive, 10 and 40 fixed steps); (3)
-   gshunt 1e-12 and 1e-9, rshunt 1e12, gmin 1e-10, itl1 400, pivtol 1e-20 (scratch decks on the
-   whole macro at tt, 105 C): all fail. Bisecting to the generator, then to durac_cores with fixed
-   lines, then to one device: a single diode-connected npn13G2 (nx=1, selft=0) fed by 0.5-20 uA
-   fails direct Newton ('singular matrix' at its internal collector and base in the first
-   iteration) at 104-125 C with hbt_typ, at 100 C and 107-125 C with hbt_wcs, at 125 C with
-   hbt_bcs, and converges at -40 to 103 C (scratch, one deck a temperature). Cause: ngspice's
-   VBIC starts Newton (its junction initialisation) at Vbe equal to a critical voltage computed
-   from the card's nominal saturation current, not the temperature-scaled one; when hot, that is a
-   forward bias of amperes. A scratch copy of the card with the VBIC instance marked `off` (which
-   starts it at Vbe = 0) converges at 104-125 C, so does the copy with gamm = 0 or tavc = 0; the
-   kit's subcircuit passes no `off`, and the project neither edits nor copies the kit's models.
-   The trim bench's figures at 105 C come from its `dc temp` sweep, whose only initialisation is
-   at 27 C. Open: every analysis that begins with its own operating point at 105 C at tt or
-   slow_cold (op_full, op_startup_off; the loop bench, whose ac needs its operating point; a
-   supply step at those temperatures). Stand-in runs outside signoff (loop bench at 102 C, the
-   drawn core extracted, the start-up with its sense caps): tt pm_ptat 82.7, pm_ctat 91.8 degrees;
-   slow_cold 83.7 and 91.1 (every cell a schematic: tt 86.0 and 95.3, slow_cold 86.7 and 94.2).
+   of the model's landing): `dc temp` carried the live state from 27 C to 105 C (IOUT 10.39 uA at
+   tt, OTA inputs within 0.3 mV), but an `op` at 105 C from that solution diverged to NaN at its
+   first iteration, and so did one from a power-up at 105 C; .nodeset on every node, direct Newton,
+   gmin and source stepping, gshunt, rshunt, gmin, itl1 and pivtol did not help, and the item was
+   parked as a limit of the kit. It is not one. Bisected to one diode-connected npn13G2 (nx=1,
+   selft=0, 0.5-20 uA), which fails direct Newton at 104-125 C (hbt_typ) and at 100 and 107-125 C
+   (hbt_wcs). Cause: ngspice's VBIC starts each junction at a critical voltage computed from the
+   card's nominal saturation current, not the temperature-scaled one, which when hot is a forward
+   bias of amperes; the circuit is not at fault. Fix (design review R27): every deck marks each
+   npn13G2 of durac_cores off in .control before its first operating point
+   (`alter @q.xtop.xgen.xcores.<unit>.qnpn13g2[off]=1`, benches/fixture.py, npn_off; the unit names
+   are read from the netlist the deck includes, schematic or extracted), which starts the junction
+   at Vbe = 0: a starting point like a .nodeset, nothing of the kit edited or copied. With it
+   (bench runs on this landing's first commit, drawn core extracted, other leaves schematic):
+   loop bench tt 105 C live (IOUT 10.394 uA, OTA inputs -0.23 mV), pm_ptat 82.7, pm_ctat 91.6
+   degrees, 45 s; slow_cold 105 C pm_ptat 83.8, pm_ctat 91.0; op bench op_full = 1 at tt and
+   slow_cold 105 C, startup_inj_na 0.018 and 0.008 nA. The op bench's named-nodes-alone step
+   (op_newton) still fails at both (item 22).
 
 ### Drawn core and its extracted view
 
