@@ -4,7 +4,8 @@ ngspice decks.
 IOUT sources into a diode-connected sg13_hv NMOS (W 4 um, L 1 um) with 2 pF of route; VLOAD reads
 its drain current. ITEST is held by the tester at 1.0 V through 1 kOhm; VTEST reads the current
 into the tester. Each code and test pin is driven through 1 kOhm from VDD (a 1) or VSS (a 0), so a
-pin follows the supply in a supply sweep, a ramp or an ac run.
+pin follows the supply in a supply sweep, a ramp or an ac run. A pin given None is left open (design
+review R30): no drive resistor, only its pad (PAD_C_RAIL to each rail).
 """
 import os
 
@@ -16,6 +17,10 @@ CODE_PINS = ([f"SLOPE{i}" for i in range(SLOPE_BITS)] + [f"LEVEL{i}" for i in ra
              + list(TEST_PINS))
 TOP_PINS = ["VDD", "VSS", "IOUT", "ITEST"] + CODE_PINS
 PARENTS = ("durac_gen.sp", "durac_top.sp")
+# An open pin's pad: its ESD diodes' junction capacitance, split between the rails, so that a
+# supply ramp carries an undriven pin to about half of VDD (the steering dead band, R30) and the
+# macro's pull-down must take it back to 0
+PAD_C_RAIL = "0.5p"
 TEST_MODES = {"off": {"TEST_EN": 0, "TEST_SEL1": 0, "TEST_SEL0": 0},
               "ptat": {"TEST_EN": 1, "TEST_SEL1": 0, "TEST_SEL0": 0},
               "ctat": {"TEST_EN": 1, "TEST_SEL1": 0, "TEST_SEL0": 1},
@@ -109,6 +114,7 @@ def top_deck(title, header, netlist, codes, body, supply="VDD VDD 0 dc 3.3 ac 1"
     """durac_top in its fixture: `codes` is pin_levels(); `body` the .control section's lines;
     `parents` replaces the parent netlists' paths (the loop bench's probed durac_gen);
     `options`: .option lines of this deck alone (KLU for a power-up, benches/macro.py).
+    A pin whose code is None is left open: its pad capacitance and no drive (R30).
     Each npn13G2 is marked off before the deck's first operating point (npn_off, R27)."""
     parents = parents or [os.path.join(ROOT, "netlist", f) for f in PARENTS]
     for p in parents:
@@ -128,9 +134,13 @@ def top_deck(title, header, netlist, codes, body, supply="VDD VDD 0 dc 3.3 ac 1"
         "* the tester on ITEST: 1.0 V through 1 kOhm; VTEST reads the current into the tester",
         "RTEST ITEST NTEST 1k",
         tester,
-        "* code and test pins: 1 kOhm to VDD (1) or to VSS (0)",
+        "* code and test pins: 1 kOhm to VDD (1) or to VSS (0); an open pin (None): its pad alone",
     ]
-    lines += [f"R_{p} {p} {'VDD' if codes[p] else '0'} 1k" for p in CODE_PINS]
+    for p in CODE_PINS:
+        if codes[p] is None:
+            lines += [f"CPAD_{p}_H {p} VDD {PAD_C_RAIL}", f"CPAD_{p}_L {p} 0 {PAD_C_RAIL}"]
+        else:
+            lines.append(f"R_{p} {p} {'VDD' if codes[p] else '0'} 1k")
     lines += list(nodesets)
     lines += list(options)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", OP_STEPPING] + npn_off(netlist) + list(body)

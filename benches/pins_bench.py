@@ -11,6 +11,23 @@ sw_level_frac, sw_test_frac) and on the falling one (sw_slope_down_frac ...; the
 hysteresis, so the two agree), and each switched cascode gate's level with the pin at VSS and at
 VDD (slope_cg_lo_v, slope_cg_hi_v ...) beside its line with the pin at VDD (slope_line_v ...).
 
+Then the open test pins (design review R30): the trim procedure's codes (trim_bench.trim_codes, as
+the start-up bench takes them), and a power-up from zero at the corner's supply and temperature with
+TEST_EN, TEST_SEL1 and TEST_SEL0 left open (no drive, each pin's pad 0.5 pF to each rail:
+benches/fixture.py), to 100 us as the start-up bench's. The pads carry an open pin up with the
+supply ramp towards half of VDD, the steering dead band where IOUT is dead, and durac_test_sense's
+pull-downs must take it back to 0. Then Newton operating points from that end: the pins open, the
+same codes with the pins driven low, and the three pins driven high at the corner's supply and
+then at 3.6 V (the current a tester's high draws). Prints
+  open_pins_iout_err_pct      IOUT with the pins open (operating point) against 10 uA
+  open_pins_dev_pct           IOUT with the pins open against the pins driven low, %
+  open_pins_settle_us, open_pins_end_err_pct   the open power-up's settling (after the ramp, +-1 %)
+                              and its end value against 10 uA
+  open_v_test_en, open_v_test_sel1, open_v_test_sel0   each open pin's voltage (operating point)
+  pulldown_ua_test_en ...     each pull-down's current with its pin driven high at the corner's
+                              supply; pulldown36_ua_* the same at 3.6 V; pulldown36_sum_ua their sum
+and exits non-zero when the open power-up's IOUT does not end within 5 % of 10 uA.
+
 A transient, not a `dc` sweep of the pin: between the two skewed switching points of a pin both
 the pull-up and the pass of a cascode gate are off and the gate is held only by an NMOS floor a
 threshold below its line, and a `dc` sweep's Newton failed where the pass turns on (docs/failures.md,
@@ -29,7 +46,10 @@ import numpy as np  # noqa: E402
 import fixture  # noqa: E402
 import measure  # noqa: E402
 import steps  # noqa: E402
-from macro import UNTRIMMED, main, open_run, print_figures  # noqa: E402
+from macro import T_RAMP, UNTRIMMED, main, open_run, print_figures  # noqa: E402
+from startup_bench import DEAD, T_STOP  # noqa: E402
+from trim import procedure  # noqa: E402
+from trim_bench import T_POWERUP, T_REF, VDD_NOM, trim_codes  # noqa: E402
 
 # pin swept, its first inverter's output, the cascode gate it switches, the line that gate takes
 SWEPT = {"slope": ("SLOPE0", "xtop.xslope.slope0_b", "xtop.xslope.cg0", "xtop.vcp"),
@@ -39,6 +59,9 @@ T_HOLD = 2e-6       # pin at VSS before the ramp
 T_RAMP = 20e-6      # each ramp, VSS to VDD and back
 T_TOP = 3e-6        # hold at VDD, and at VSS after the falling ramp
 T_MAXSTEP = 10e-9   # largest time step, as the power-up's (benches/macro.py): 1.8 mV of pin at 3.6 V
+# the pull-down of each test pin in durac_test_sense (its drain on the pin)
+PULLDOWN = {"TEST_EN": "xmpde", "TEST_SEL1": "xmpd1", "TEST_SEL0": "xmpd0"}
+V_HIGH = 3.6        # the supply's top: the pull-downs' current from a tester's high is read there
 
 
 def ramp_source(pin, vdd):
@@ -81,8 +104,65 @@ def run():
         out[f"{group}_cg_lo_v"] = float(np.interp(t1, t, cg_v))
         out[f"{group}_cg_hi_v"] = float(np.interp(t3, t, cg_v))
         out[f"{group}_line_v"] = float(np.interp(t3, t, line_v))
+    n_ramps = len(SWEPT)
+    out.update(open_pins(m, vdd, temp))
     print_figures(out)
-    print(f"# pins bench: {m.n + 3} ngspice steps, {time.time() - t0:.1f} s")
+    print(f"# pins bench: {m.n + n_ramps} ngspice steps, {time.time() - t0:.1f} s")
+
+
+def with_tests(codes, value):
+    """The codes with the three test pins set to value (None: open)."""
+    return dict(codes, **{p: value for p in fixture.TEST_PINS})
+
+
+def pulldown_ua(pin):
+    """Expression: the pull-down's drain current on pin, in uA."""
+    return f"1e6*abs(@n.xtop.xtest.{PULLDOWN[pin]}.nsg13_hv_nmos[ids])"
+
+
+def open_pins(m, vdd, temp):
+    """The trimmed macro powered up with the test pins open, then read open, driven low and driven
+    high (R30); returns the figures."""
+    out = {}
+    t0 = time.time()
+    base = fixture.pin_levels(*UNTRIMMED, "off")
+    m.power_up(base, VDD_NOM, T_REF, T_POWERUP)
+    m.op(base, T_REF, VDD_NOM, name="untrimmed")
+    slope, level, _, _ = trim_codes(m)
+    out["open_slope_code"] = slope.code
+    out["open_level_code"] = level.code
+    driven = fixture.pin_levels(slope.code, level.code, "off")
+    opened = with_tests(driven, None)
+    wave = m.power_up(opened, vdd, temp, T_STOP)
+    t = np.asarray(wave[next(iter(wave))])
+    iout = np.asarray(wave["i(vload)"])
+    out["open_pins_end_err_pct"] = (iout[-1] / procedure.TARGET_A - 1) * 100
+    if not abs(out["open_pins_end_err_pct"]) <= DEAD * 100:
+        print_figures(out)
+        raise SystemExit(f"with the test pins open IOUT ends at {iout[-1] * 1e6:.4f} uA, not within "
+                         f"{DEAD * 100:g} % of 10 uA: IOUT is not live")
+    out["open_pins_settle_us"] = measure.settle_time(t, iout, T_RAMP, 0.01) * 1e6
+    pins = [p.lower() for p in fixture.TEST_PINS]
+    _, values, _ = m.op(opened, temp, vdd, ["i(vload)"] + [f"v({p})" for p in pins], name="open")
+    i_open = values[0]
+    for p, v in zip(pins, values[1:]):
+        out[f"open_v_{p}"] = v
+    _, (i_low,), _ = m.op(driven, temp, vdd, ["i(vload)"], name="driven_low")
+    out["open_pins_iout_err_pct"] = (i_open / procedure.TARGET_A - 1) * 100
+    out["open_pins_dev_pct"] = (i_open / i_low - 1) * 100
+    # the pull-downs' current from a tester's high: the three pins at 1 (test mode 1x), at the
+    # corner's supply, then the supply up to 3.6 V in 0.05 V steps
+    high = with_tests(driven, 1)
+    _, values, _ = m.op(high, temp, vdd, [pulldown_ua(p) for p in fixture.TEST_PINS], name="pins_high")
+    for p, v in zip(pins, values):
+        out[f"pulldown_ua_{p}"] = v
+    at_high = m.supply_to(high, temp, V_HIGH, prints=[pulldown_ua(p) for p in fixture.TEST_PINS],
+                          name="high")[V_HIGH]
+    for p, v in zip(pins, at_high):
+        out[f"pulldown36_ua_{p}"] = v
+    out["pulldown36_sum_ua"] = sum(at_high)
+    print(f"# open pins: {time.time() - t0:.1f} s")
+    return out
 
 
 if __name__ == "__main__":
