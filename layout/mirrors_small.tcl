@@ -141,8 +141,83 @@ proc durac_test_sense {} {
 }
 set ::TS_n 0
 
+# ---- durac_startup ----
+# Bottom to top: the VBN filter (16 rppd segments W0.5 L96 in one row, over the substrate) with
+# CF (2 x 2 MIMs of CF's area, VSS plate under) beside it; NMOS rows (the reference diode, the
+# trip and hysteresis sinks, then the switches and limiters); PMOS rows (the reference chain, each
+# line's sense with its inverter and injection switch); the small MIMs beside the rows. The device
+# list is at the top of the proc (build/xschem/durac_startup.spice): the circuit may still change.
+set ST_RF_W 0.5 ;# VBN filter segment W, L and count
+set ST_RF_L 96.0
+set ST_RF_N 16
+set ST_CF_W 50.0 ;# CF side, drawn as 2 x 2 MIMs of half the side (the generator stops at 30 um)
+set ST_CS_W 5.0 ;# CSP, CSC side
+set ST_CK_W 12.0 ;# CK side
+
+proc durac_startup {} {
+    global ST_RF_W ST_RF_L ST_RF_N ST_CF_W ST_CS_W ST_CK_W
+    # ---- devices, row by row: name finger-W L fingers drain gate source ----
+    # NMOS: the reference diode (4 stacked units of 4 fingers), in two rows
+    set nref1 {{st_mrd0 1 10 4 VBR VBR mrd_1} {st_mrd1 1 10 4 mrd_1 VBR mrd_2}}
+    set nref2 {{st_mrd2 1 10 4 mrd_2 VBR mrd_3} {st_mrd3 1 10 4 mrd_3 VBR VSS}}
+    # NMOS: trip sinks (4 stacked units each), hysteresis sinks (4 stacked units of 2 fingers)
+    set ntrip {
+        {st_mqp0 1 10 1 SP VBN mqp_1} {st_mqp1 1 10 1 mqp_1 VBN mqp_2} {st_mqp2 1 10 1 mqp_2 VBN mqp_3} {st_mqp3 1 10 1 mqp_3 VBN VSS}
+        {st_mqc0 1 10 1 SC VBN mqc_1} {st_mqc1 1 10 1 mqc_1 VBN mqc_2} {st_mqc2 1 10 1 mqc_2 VBN mqc_3} {st_mqc3 1 10 1 mqc_3 VBN VSS}
+    }
+    set nhyp {{st_mjp0 1 10 2 HP VBN mjp_1} {st_mjp1 1 10 2 mjp_1 VBN mjp_2} {st_mjp2 1 10 2 mjp_2 VBN mjp_3} {st_mjp3 1 10 2 mjp_3 VBN VSS}}
+    set nhyc {{st_mjc0 1 10 2 HC VBN mjc_1} {st_mjc1 1 10 2 mjc_1 VBN mjc_2} {st_mjc2 1 10 2 mjc_2 VBN mjc_3} {st_mjc3 1 10 2 mjc_3 VBN VSS}}
+    # NMOS: the switches, limiters, inverters' N, the filter bypass and the kick
+    set nsw {
+        {st_mkp 1 1 1 PGP KP XP} {st_mlp 1 2 2 XP VBN VSS} {st_mkc 1 1 1 PGC KC XC} {st_mlc 1 2 2 XC VBN VSS}
+        {st_mkv1 1 1 1 VCP KP XV} {st_mkv2 1 1 1 VCP KC XV} {st_mlv 1 2 4 XV VBN VSS}
+        {st_mkb 2 1 1 VDD G2 VBN}
+        {st_mhp 1 1 1 SP KP HP} {st_mhc 1 1 1 SC KC HC} {st_mipn 1 1 1 KP SP VSS} {st_micn 1 1 1 KC SC VSS}
+        {st_mby1 1 1 1 VBR KP VBN} {st_mby2 1 1 1 VBR KC VBN} {st_mkd 0.3 10 1 G2 VBN VSS}
+    }
+    # PMOS: the reference chain (12 x W0.3 L10, gates on VSS), in two rows
+    set pref1 {{st_mr1 0.3 10 1 r1 VSS VDD} {st_mr2 0.3 10 1 r2 VSS r1} {st_mr3 0.3 10 1 r3 VSS r2}
+        {st_mr4 0.3 10 1 r4 VSS r3} {st_mr5 0.3 10 1 r5 VSS r4} {st_mr6 0.3 10 1 r6 VSS r5}}
+    set pref2 {{st_mr7 0.3 10 1 r7 VSS r6} {st_mr8 0.3 10 1 r8 VSS r7} {st_mr9 0.3 10 1 r9 VSS r8}
+        {st_mr10 0.3 10 1 r10 VSS r9} {st_mr11 0.3 10 1 r11 VSS r10} {st_mr12 0.3 10 1 VBR VSS r11}}
+    # PMOS: each line's sense (16 unit fingers), the inverter's P, the injection switch and limit
+    set psp {{st_msp 1 4 16 SP PGP VDD} {st_mipp 1 1 1 KP SP VDD} {st_mup 1 1 1 UP SP VDD} {st_mwp 0.3 10 1 VA VSS UP}}
+    set psc {{st_msc 1 4 16 SC PGC VDD} {st_micp 1 1 1 KC SC VDD} {st_muc 1 1 1 UC SC VDD} {st_mwc 0.3 10 1 VD VSS UC}}
+
+    cellname create durac_startup; load durac_startup
+    set ports {VDD VSS PGP PGC VCP VA VD VBN}
+    # buses: VDD and the lines that follow it over the buses' VDD well; then the VSS side
+    set x0 [expr {[buses {VDD PGP PGC VCP VSS VBN VBR G2 VA VD SP SC KP KC HP HC mrd_2 r6} 0.5 VDD VCP] + 3.0}]
+    # the VBN filter: one chain VBR -> VBN over the substrate; CF beside it
+    set pos {}
+    for {set k 0} {$k < $ST_RF_N} {incr k} {lappend pos $k}
+    lassign [resrow [expr {$x0 + 1.0}] 4.0 $ST_RF_N $ST_RF_W $ST_RF_L [chain $pos 0 VBR 1 VBN 2]] xr yr
+    set wc [expr {$ST_CF_W / 2.0}]
+    lassign [mim st_cf $wc 2 2 [expr {$xr + 8.0}] 4.0 VBN VSS] xc yc
+    set y [expr {max($yr + 3.0, $yc) + 3.0}]
+    # NMOS rows (VSS side); the switch row carries the lines PGP, PGC, VCP and VDD on its lowest
+    # tracks over a VDD well strip, a VSS guard between them and the rest
+    foreach row [list $nref1 $nref2 $ntrip $nhyp $nhyc] {set y [mosrow nmos $x0 $y $row VSS 2.0 1.0]}
+    set y [mosrow nmos $x0 [expr {$y + 2.0}] $nsw VSS 2.0 2.0 {VDD+a PGP PGC VCP VDD VSS+g} VDD]
+    set xmax [expr {$x0 + 88.0}] ;# right of the widest row (the sense rows)
+    # PMOS rows: the chain, then each sense row (UP, UC over the well beside VDD)
+    set y [mosrow pmos $x0 $y $pref1 VDD 1.0 1.0 {} *]
+    set y [mosrow pmos $x0 $y $pref2 VDD 1.0 1.0 {} *]
+    set y [mosrow pmos $x0 $y $psp VDD 1.0 1.0 {VA KP SP VSS+g VDD+h UP VDD} VDD+h 1]
+    set y [mosrow pmos $x0 $y $psc VDD 1.0 1.0 {VD KC SC VSS+g VDD+h UC VDD} VDD+h 1]
+    # the sense-node caps and the kick cap in a column right of the rows, above CF: each lead
+    # at a height of its own (leads on metal5 cross only the rows)
+    set xm [expr {$xmax + 6.0}]
+    set ym [expr {$yc + 8.0}]
+    foreach {nm w top bot} [list st_csp $ST_CS_W SP VSS st_csc $ST_CS_W SC VSS st_ck $ST_CK_W VDD G2] {
+        lassign [mim $nm $w 1 1 $xm $ym $top $bot] x1 y1
+        set ym [expr {$y1 + 8.0}]
+    }
+    drawbuses $ports
+}
+
 if {![info exists ::MIRRORS_SMALL_NO_RUN]} {
-    foreach cell {durac_cascode_bias durac_test_sense} {
+    foreach cell {durac_cascode_bias durac_test_sense durac_startup} {
         $cell
         select top cell
         gds write $OUT/$cell.gds
