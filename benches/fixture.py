@@ -109,13 +109,36 @@ def npn_off(netlist, cell=NPN_CELL, path=NPN_PATH):
     return [f"alter @q.{path}.{inst}.qnpn13g2[off]=1" for inst in npn_instances(netlist, cell)]
 
 
+# Each npn13G2 is marked off (npn_off) only in decks that solve at or above this temperature: the
+# hot end is where ngspice's VBIC start fails (R27; kit notes: 100 C and up); at -40 C the same marks
+# made every Newton step from the run's state fail (pins bench, slow_cold: a supply step at 3.25 V
+# and the `dc temp` sweep's first point, where the unmarked deck converges in 2 s)
+NPN_OFF_FROM_C = 60.0
+
+
+def deck_temperature(header, body):
+    """The highest temperature a deck solves at: its `option temp=` lines, else the header's .temp
+    (signoff's corner), else 27 C."""
+    temps = [float(line.split("=", 1)[1]) for line in body if line.replace(" ", "").lower().startswith("optiontemp=")]
+    if temps:
+        return max(temps)
+    if os.path.isfile(header):
+        with open(header) as f:
+            for line in f:
+                words = line.split()
+                if len(words) >= 2 and words[0].lower() == ".temp":
+                    return float(words[1])
+    return 27.0
+
+
 def top_deck(title, header, netlist, codes, body, supply="VDD VDD 0 dc 3.3 ac 1",
              tester="VTEST NTEST 0 dc 1.0", nodesets=(), parents=None, options=()):
     """durac_top in its fixture: `codes` is pin_levels(); `body` the .control section's lines;
     `parents` replaces the parent netlists' paths (the loop bench's probed durac_gen);
     `options`: .option lines of this deck alone (KLU for a power-up, benches/macro.py).
     A pin whose code is None is left open: its pad capacitance and no drive (R30).
-    Each npn13G2 is marked off before the deck's first operating point (npn_off, R27)."""
+    Each npn13G2 is marked off before the deck's first operating point (npn_off, R27) where the
+    deck solves hot (NPN_OFF_FROM_C)."""
     parents = parents or [os.path.join(ROOT, "netlist", f) for f in PARENTS]
     for p in parents:
         if not os.path.isfile(p):
@@ -143,6 +166,7 @@ def top_deck(title, header, netlist, codes, body, supply="VDD VDD 0 dc 3.3 ac 1"
             lines.append(f"R_{p} {p} {'VDD' if codes[p] else '0'} 1k")
     lines += list(nodesets)
     lines += list(options)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", OP_STEPPING] + npn_off(netlist) + list(body)
+    off = npn_off(netlist) if deck_temperature(header, body) >= NPN_OFF_FROM_C else []
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", OP_STEPPING] + off + list(body)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -46,7 +46,7 @@ import numpy as np  # noqa: E402
 import fixture  # noqa: E402
 import measure  # noqa: E402
 import steps  # noqa: E402
-from macro import T_RAMP, UNTRIMMED, main, open_run, print_figures  # noqa: E402
+from macro import T_RAMP as T_SUPPLY_RAMP, UNTRIMMED, main, open_run, print_figures  # noqa: E402
 from startup_bench import DEAD, T_STOP  # noqa: E402
 from trim import procedure  # noqa: E402
 from trim_bench import T_POWERUP, T_REF, VDD_NOM, trim_codes  # noqa: E402
@@ -141,7 +141,7 @@ def open_pins(m, vdd, temp):
         print_figures(out)
         raise SystemExit(f"with the test pins open IOUT ends at {iout[-1] * 1e6:.4f} uA, not within "
                          f"{DEAD * 100:g} % of 10 uA: IOUT is not live")
-    out["open_pins_settle_us"] = measure.settle_time(t, iout, T_RAMP, 0.01) * 1e6
+    out["open_pins_settle_us"] = measure.settle_time(t, iout, T_SUPPLY_RAMP, 0.01) * 1e6
     pins = [p.lower() for p in fixture.TEST_PINS]
     _, values, _ = m.op(opened, temp, vdd, ["i(vload)"] + [f"v({p})" for p in pins], name="open")
     i_open = values[0]

@@ -58,3 +58,38 @@ def test_switching_point_refuses_garbled_record():
         measure.switching_point(t, pin, out, VDD / 2, 1.0, 2.0)
     with pytest.raises(measure.MeasureError):
         measure.switching_point(t[:-5], pin, out, VDD / 2, 1.0, 2.0)
+
+
+def test_open_pins_get_their_pad_and_no_drive(tmp_path):
+    # a pin given None (R30): no drive resistor, its pad to each rail; the other pins keep their drive
+    import fixture
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt durac_cores VDD VSS\nXQ1 VSS VSS VSS VSS npn13G2 Nx=1 selft=0\n.ends\n")
+    codes = dict(fixture.pin_levels(64, 128, "off"), TEST_EN=None, TEST_SEL0=None)
+    deck = fixture.top_deck("t", str(netlist), str(netlist), codes, ["op"]).splitlines()
+    for pin in ("TEST_EN", "TEST_SEL0"):
+        assert not any(line.startswith(f"R_{pin} ") for line in deck)
+        assert f"CPAD_{pin}_H {pin} VDD {fixture.PAD_C_RAIL}" in deck
+        assert f"CPAD_{pin}_L {pin} 0 {fixture.PAD_C_RAIL}" in deck
+    assert "R_TEST_SEL1 TEST_SEL1 0 1k" in deck
+    assert "R_SLOPE6 SLOPE6 VDD 1k" in deck
+    assert not any(line.startswith("CPAD_SLOPE") for line in deck)
+
+
+@pytest.mark.parametrize("body,header_temp,marked", [
+    (["option temp=105", "op"], None, True),
+    (["option temp=-40", "op"], None, False),
+    (["option temp=27", "op"], "105", False),
+    (["op"], "105", True),
+    (["op"], "-40", False),
+    (["op"], None, False),
+])
+def test_npn_marked_off_only_when_hot(tmp_path, body, header_temp, marked):
+    # R27's start at Vbe = 0 where the deck solves hot; at -40 C it broke every Newton step
+    import fixture
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt durac_cores VDD VSS\nXQ1 VSS VSS VSS VSS npn13G2 Nx=1 selft=0\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".temp {header_temp}\n" if header_temp else "* no temperature\n")
+    deck = fixture.top_deck("t", str(header), str(netlist), fixture.pin_levels(64, 128, "off"), body)
+    assert ("alter @q.xtop.xgen.xcores.xq1.qnpn13g2[off]=1" in deck) == marked
