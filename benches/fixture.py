@@ -8,6 +8,7 @@ pin follows the supply in a supply sweep, a ramp or an ac run. A pin given None 
 review R30): no drive resistor, only its pad (PAD_C_RAIL to each rail).
 """
 import os
+import re
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SLOPE_BITS = 7
@@ -116,6 +117,22 @@ def npn_off(netlist, cell=NPN_CELL, path=NPN_PATH):
 NPN_OFF_FROM_C = 60.0
 
 
+# A .nodeset value under ngspice's vntol (1 uV) is written as 0: the power-up's transient end leaves
+# sub-nanovolt residues on nodes held at VSS (a pin driven low and its pull-down, off stacks), and
+# with a pull-down on the test pins a `dc temp` sweep's first point failed Newton from those
+# residues (trim bench at slow_cold, pins bench at slow_cold and fast_hot) where the operating point
+# just before it had converged; from 0 on those nodes the same decks converge
+NODESET_FLOOR_V = 1e-6
+_NODESET = re.compile(r"(v\([^)]+\)=)(\S+)")
+
+
+def quiet_nodesets(line):
+    """A .nodeset line with every value under NODESET_FLOOR_V in magnitude written as 0."""
+    def floor(m):
+        return m.group(1) + ("0" if abs(float(m.group(2))) < NODESET_FLOOR_V else m.group(2))
+    return _NODESET.sub(floor, line) if line.lower().startswith(".nodeset") else line
+
+
 def deck_temperature(header, body):
     """The highest temperature a deck solves at: its `option temp=` lines, else the header's .temp
     (signoff's corner), else 27 C."""
@@ -164,7 +181,7 @@ def top_deck(title, header, netlist, codes, body, supply="VDD VDD 0 dc 3.3 ac 1"
             lines += [f"CPAD_{p}_H {p} VDD {PAD_C_RAIL}", f"CPAD_{p}_L {p} 0 {PAD_C_RAIL}"]
         else:
             lines.append(f"R_{p} {p} {'VDD' if codes[p] else '0'} 1k")
-    lines += list(nodesets)
+    lines += [quiet_nodesets(line) for line in nodesets]
     lines += list(options)
     off = npn_off(netlist) if deck_temperature(header, body) >= NPN_OFF_FROM_C else []
     lines += [".control", "set wr_singlescale", "set wr_vecnames", OP_STEPPING] + off + list(body)

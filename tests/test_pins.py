@@ -93,3 +93,10 @@ def test_npn_marked_off_only_when_hot(tmp_path, body, header_temp, marked):
     header.write_text(f".temp {header_temp}\n" if header_temp else "* no temperature\n")
     deck = fixture.top_deck("t", str(header), str(netlist), fixture.pin_levels(64, 128, "off"), body)
     assert ("alter @q.xtop.xgen.xcores.xq1.qnpn13g2[off]=1" in deck) == marked
+
+
+def test_nodesets_under_vntol_are_written_as_zero():
+    import fixture
+    line = ".nodeset v(test_en)=3.65974277e-10 v(xtop.isum)=1.04408962 v(a)=-2e-07 v(b)=1e-06"
+    assert fixture.quiet_nodesets(line) == ".nodeset v(test_en)=0 v(xtop.isum)=1.04408962 v(a)=0 v(b)=1e-06"
+    assert fixture.quiet_nodesets("R_X X 0 1k") == "R_X X 0 1k"
