@@ -11,19 +11,18 @@ sw_level_frac, sw_test_frac) and on the falling one (sw_slope_down_frac ...; the
 hysteresis, so the two agree), and each switched cascode gate's level with the pin at VSS and at
 VDD (slope_cg_lo_v, slope_cg_hi_v ...) beside its line with the pin at VDD (slope_line_v ...).
 
-Then the open test pins (design review R30): the trim procedure's codes (trim_bench.trim_codes, as
-the start-up bench takes them), and a power-up from zero at the corner's supply and temperature with
-TEST_EN, TEST_SEL1 and TEST_SEL0 left open (no drive, each pin's pad 0.5 pF to each rail:
-benches/fixture.py), to 100 us as the start-up bench's. The pads carry an open pin up with the
-supply ramp towards half of VDD, the steering dead band where IOUT is dead, and durac_test_sense's
-pull-downs must take it back to 0. Then Newton operating points from that end: the pins open, the
-same codes with the pins driven low, and the three pins driven high at the corner's supply and
-then at 3.6 V (the current a tester's high draws). Prints
-  open_pins_iout_err_pct      IOUT with the pins open (operating point) against 10 uA
-  open_pins_dev_pct           IOUT with the pins open against the pins driven low, %
-  open_pins_settle_us, open_pins_end_err_pct   the open power-up's settling (after the ramp, +-1 %)
-                              and its end value against 10 uA
-  open_v_test_en, open_v_test_sel1, open_v_test_sel0   each open pin's voltage (operating point)
+Then the test pins' pull-downs (design review R30): from that state the three test pins driven
+high (Newton operating points at the corner's supply and, in 0.05 V steps, at 3.6 V: the current a
+tester's high draws); then the trim procedure's codes (trim_bench.trim_codes, as the start-up bench
+takes them) and two power-ups from zero at the corner's supply and temperature, to 100 us as the
+start-up bench's: TEST_EN, TEST_SEL1 and TEST_SEL0 left open (no drive, each pin's pad 0.5 pF to
+each rail: benches/fixture.py), then driven low. The pads carry an open pin up with the supply ramp
+towards half of VDD, the steering dead band where IOUT is dead, and durac_test_sense's pull-downs
+must take it back to 0. Prints
+  open_pins_iout_err_pct      IOUT at the open power-up's end against 10 uA
+  open_pins_dev_pct           that end against the driven power-up's end, %
+  open_pins_settle_us, driven_settle_us   each power-up's settling (after the ramp, +-1 %)
+  open_v_test_en, open_v_test_sel1, open_v_test_sel0   each open pin's voltage at the end
   pulldown_ua_test_en ...     each pull-down's current with its pin driven high at the corner's
                               supply; pulldown36_ua_* the same at 3.6 V; pulldown36_sum_ua their sum
 and exits non-zero when the open power-up's IOUT does not end within 5 % of 10 uA.
@@ -121,38 +120,15 @@ def pulldown_ua(pin):
 
 
 def open_pins(m, vdd, temp):
-    """The trimmed macro powered up with the test pins open, then read open, driven low and driven
-    high (R30); returns the figures."""
+    """The pull-downs' current from a tester's high, from the state at the corner; then the trimmed
+    macro powered up with the test pins open and with them driven low (R30); returns the figures."""
     out = {}
     t0 = time.time()
-    base = fixture.pin_levels(*UNTRIMMED, "off")
-    m.power_up(base, VDD_NOM, T_REF, T_POWERUP)
-    m.op(base, T_REF, VDD_NOM, name="untrimmed")
-    slope, level, _, _ = trim_codes(m)
-    out["open_slope_code"] = slope.code
-    out["open_level_code"] = level.code
-    driven = fixture.pin_levels(slope.code, level.code, "off")
-    opened = with_tests(driven, None)
-    wave = m.power_up(opened, vdd, temp, T_STOP)
-    t = np.asarray(wave[next(iter(wave))])
-    iout = np.asarray(wave["i(vload)"])
-    out["open_pins_end_err_pct"] = (iout[-1] / procedure.TARGET_A - 1) * 100
-    if not abs(out["open_pins_end_err_pct"]) <= DEAD * 100:
-        print_figures(out)
-        raise SystemExit(f"with the test pins open IOUT ends at {iout[-1] * 1e6:.4f} uA, not within "
-                         f"{DEAD * 100:g} % of 10 uA: IOUT is not live")
-    out["open_pins_settle_us"] = measure.settle_time(t, iout, T_SUPPLY_RAMP, 0.01) * 1e6
     pins = [p.lower() for p in fixture.TEST_PINS]
-    _, values, _ = m.op(opened, temp, vdd, ["i(vload)"] + [f"v({p})" for p in pins], name="open")
-    i_open = values[0]
-    for p, v in zip(pins, values[1:]):
-        out[f"open_v_{p}"] = v
-    _, (i_low,), _ = m.op(driven, temp, vdd, ["i(vload)"], name="driven_low")
-    out["open_pins_iout_err_pct"] = (i_open / procedure.TARGET_A - 1) * 100
-    out["open_pins_dev_pct"] = (i_open / i_low - 1) * 100
-    # the pull-downs' current from a tester's high: the three pins at 1 (test mode 1x), at the
-    # corner's supply, then the supply up to 3.6 V in 0.05 V steps
-    high = with_tests(driven, 1)
+    # the three pins at 1 (test mode 1x) from the state at the corner (untrimmed codes: the
+    # pull-downs do not depend on them), at the corner's supply, then the supply up to 3.6 V in
+    # 0.05 V steps
+    high = with_tests(fixture.pin_levels(*UNTRIMMED, "off"), 1)
     _, values, _ = m.op(high, temp, vdd, [pulldown_ua(p) for p in fixture.TEST_PINS], name="pins_high")
     for p, v in zip(pins, values):
         out[f"pulldown_ua_{p}"] = v
@@ -161,9 +137,33 @@ def open_pins(m, vdd, temp):
     for p, v in zip(pins, at_high):
         out[f"pulldown36_ua_{p}"] = v
     out["pulldown36_sum_ua"] = sum(at_high)
+    # the procedure's codes, as the start-up bench takes them
+    base = fixture.pin_levels(*UNTRIMMED, "off")
+    m.power_up(base, VDD_NOM, T_REF, T_POWERUP)
+    m.op(base, T_REF, VDD_NOM, name="untrimmed")
+    slope, level, _, _ = trim_codes(m)
+    out["open_slope_code"] = slope.code
+    out["open_level_code"] = level.code
+    # power-ups from zero at the corner: the pins open, then driven low; each read at its end (an
+    # operating point at -40 C from a power-up's end failed Newton, with or without the pull-downs)
+    driven = fixture.pin_levels(slope.code, level.code, "off")
+    opened = with_tests(driven, None)
+    wave = m.power_up(opened, vdd, temp, T_STOP)
+    t = np.asarray(wave[next(iter(wave))])
+    iout = np.asarray(wave["i(vload)"])
+    i_open = iout[-1]
+    out["open_pins_iout_err_pct"] = (i_open / procedure.TARGET_A - 1) * 100
+    for p in pins:
+        out[f"open_v_{p}"] = m.state[p]
+    if not abs(out["open_pins_iout_err_pct"]) <= DEAD * 100:
+        print_figures(out)
+        raise SystemExit(f"with the test pins open IOUT ends at {i_open * 1e6:.4f} uA, not within "
+                         f"{DEAD * 100:g} % of 10 uA: IOUT is not live")
+    out["open_pins_settle_us"] = measure.settle_time(t, iout, T_SUPPLY_RAMP, 0.01) * 1e6
+    wave = m.power_up(driven, vdd, temp, T_STOP)
+    i_low = wave["i(vload)"][-1]
+    out["driven_settle_us"] = measure.settle_time(np.asarray(wave[next(iter(wave))]), np.asarray(wave["i(vload)"]),
+                                                  T_SUPPLY_RAMP, 0.01) * 1e6
+    out["open_pins_dev_pct"] = (i_open / i_low - 1) * 100
     print(f"# open pins: {time.time() - t0:.1f} s")
     return out
-
-
-if __name__ == "__main__":
-    main(run, "pins")
