@@ -326,3 +326,27 @@ landing.
    SC) to VSS: the flip takes about a microsecond at the trip currents, and S is held low (dead)
    while VDD ramps. Start-up bench, extracted core: runs through at ss_cross (settle 5.64 us) and
    at the other four corners (settle 8.5-16.3 us, unchanged within 0.1 us at tt).
+
+### Drawn macro: the hot end, the mirrors and the leaves around the core
+
+43. **The npn13G2 marked off in every deck refused the trim and pins benches** (bench runs on the
+   first commit of R27's fix, schematic leaves): the trim bench stopped at every corner: at
+   slow_cold its first supply step (3.25 V, -40 C) failed Newton, gmin and source stepping, and at
+   tt and fast_hot the codes read again in a second process differed by 2.1e-6 and 1.4e-6 (limit
+   1e-6); the pins bench's cold supply step and `dc temp` first point failed the same way. Cause:
+   `off` starts each junction at Vbe = 0 even where the deck's .nodeset carries the live value, so
+   Newton starts far from the solution in a cold deck, where the VBIC's own start is sound (the
+   same slow_cold deck without the marks converged in 1.6 s), and a 27 C op from the same state
+   stopped about 2e-6 from the unmarked one (within reltol, outside the reread check). Fix
+   (benches/fixture.py): the marks go only into decks that solve at 60 C or more (NPN_OFF_FROM_C;
+   the deck's `option temp` lines, else the header's), where ngspice's VBIC start fails; tests in
+   tests/test_pins.py check both sides of the threshold.
+44. **The 20 MHz stretch was held by a wire estimate** (trim bench, share table at 20 MHz,
+   schematic leaves, tt): psr_20mhz 3.97 %/V, of which the 8 fF IOUT wire estimate to VDD
+   (CW_IOUT in the level mirror) gave 3.24 %/V alone, the PGL estimate -0.67 (opposite phase) and
+   the rest 1.47 (the level mirror's lines VBL 0.55 and VCL 0.40, the signal path 0.76); the gate
+   lines, 10-11 mV/V off VDD at 20 MHz, gave about 0.01. Removing CW_IOUT alone gave 0.96 %/V. The
+   drawn IOUT, shielded to VSS, with its route estimate to VDD (1.6 fF), gives 0.66 %/V of share.
+   Attempt 1 at the stretch (bigger bypass of the level mirror's lines, VCL 96 fF -> 0.38 pF and
+   VBL 0.49 -> 1.0 pF): psr_20mhz 3.66, 4.26, 3.04 %/V at tt, slow_cold, fast_hot (schematic
+   leaves), psr_1mhz 1.80, 2.12, 0.90, tempco, line and output at 27 C unchanged.
