@@ -167,3 +167,7 @@ def open_pins(m, vdd, temp):
     out["open_pins_dev_pct"] = (i_open / i_low - 1) * 100
     print(f"# open pins: {time.time() - t0:.1f} s")
     return out
+
+
+if __name__ == "__main__":
+    main(run, "pins")
