@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 140 {}
+B 4 -100 -20 100 180 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 4 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -29,5 +29,11 @@ T {CMP} -95 94 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=VBN dir=in}
 L 4 -120 120 -100 120 {}
 T {VBN} -95 114 0 0 0.2 0.2 {}
-T {@symname} -90 150 0 0 0.25 0.25 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=PGX dir=in}
+L 4 -120 140 -100 140 {}
+T {PGX} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=VCP dir=in}
+L 4 -120 160 -100 160 {}
+T {VCP} -95 154 0 0 0.2 0.2 {}
+T {@symname} -90 190 0 0 0.25 0.25 {}
 T {@name} -90 -45 0 0 0.25 0.25 {}
