@@ -52,7 +52,7 @@ XOTB VDD 0 INPB INNB OUTB CMPB VBN SPGP SVCP durac_ota
 
 .control
 save all @n.xotb.xmn4a.nsg13_hv_nmos[ids] @n.xotb.xmn4b.nsg13_hv_nmos[ids] @n.xota.xm6.nsg13_hv_pmos[ids]
-save @n.xotb.xm6.nsg13_hv_pmos[ids] @n.xota.xms3.nsg13_hv_pmos[ids] @n.xotb.xms3.nsg13_hv_pmos[ids]
+save @n.xotb.xm6.nsg13_hv_pmos[ids] @n.xota.xmsw.nsg13_hv_pmos[ids] @n.xotb.xmsw.nsg13_hv_pmos[ids]
 op
 let vos = (v(inp) - v(inn)) * 1000
 echo "ota_offset_mv = $&vos"
@@ -64,8 +64,8 @@ let i6a = 1e6 * abs(@n.xota.xm6.nsg13_hv_pmos[ids])
 let i6b = 1e6 * abs(@n.xotb.xm6.nsg13_hv_pmos[ids])
 echo "ota_i6_ua = $&i6a"
 echo "otb_i6_ua = $&i6b"
-let isa = 1e9 * abs(@n.xota.xms3.nsg13_hv_pmos[ids])
-let isb = 1e9 * abs(@n.xotb.xms3.nsg13_hv_pmos[ids])
+let isa = 1e9 * abs(@n.xota.xmsw.nsg13_hv_pmos[ids])
+let isb = 1e9 * abs(@n.xotb.xmsw.nsg13_hv_pmos[ids])
 echo "ota_start_na = $&isa"
 echo "otb_start_na = $&isb"
 * A0 as wired: the servo is frozen at 1e-4 Hz, ac on INN

@@ -33,7 +33,7 @@ set CBYP_M 2
 # its VDD-referred tracks up.
 # P0 holds the two sources whose drains do not follow VDD (TAIL, VCN); P1 only nets that follow
 # VDD, the loads beside M6 so that CMP and DA stay short; P3 the copy (MBX, its cascode MBXC),
-# the live sense MCX and the start mirror (MS2, MS3, the switch MSW).
+# the live sense MCX and the start mirror (MS2, MS3) with its switch MSW into NB.
 set OTA_P0 {
     {mt    1 10 4 TAIL VBP VDD}
     {mpc   1 10 4 VCN VBP VDD}
@@ -54,15 +54,15 @@ set OTA_P3 {
     {mbx   1 4 3 NCP PGX VDD}
     {mbxc  1 1 3 NB VCP NCP}
     {mcx   1 4 4 X PGX VDD}
-    {msw   1 1 1 SN X SD}
-    {ms2   1 4 8 SD SD VDD}
-    {ms3   1 4 8 NB SD VDD}
+    {ms2   1 4 1 SD SD VDD}
+    {ms3   1 4 8 S3 SD VDD}
+    {msw   1 1 1 NB X S3}
 }
 set OTA_N {
     {{mn7a 1 10 20 N7 NB VSS}}
     {{mn7b 1 10 20 N7 NB VSS}}
-    {{mbd0 1 10 4 NB NB mbd_1} {mbd1 1 10 4 mbd_1 NB mbd_2} {mbd2 1 10 4 mbd_2 NB mbd_3} {mbd3 1 10 4 mbd_3 NB VSS} {ms1 1 10 2 SN VBN VSS}}
-    {{mnp0 1 10 2 VBP NB mnp_1} {mnp1 1 10 2 mnp_1 NB mnp_2} {mnp2 1 10 2 mnp_2 NB mnp_3} {mnp3 1 10 2 mnp_3 NB VSS} {mnx 1 10 8 XC XC VSS} {mcn0 1 10 1 X VBN mcn_1} {mcn1 1 10 1 mcn_1 VBN mcn_2} {mcn2 1 10 1 mcn_2 VBN mcn_3} {mcn3 1 10 1 mcn_3 VBN VSS}}
+    {{mbd0 1 10 4 NB NB mbd_1} {mbd1 1 10 4 mbd_1 NB mbd_2} {mbd2 1 10 4 mbd_2 NB mbd_3} {mbd3 1 10 4 mbd_3 NB VSS} {mcn0 1 10 1 X VBN mcn_1} {mcn1 1 10 1 mcn_1 VBN mcn_2} {mcn2 1 10 1 mcn_2 VBN mcn_3} {mcn3 1 10 1 mcn_3 VBN VSS}}
+    {{mnp0 1 10 2 VBP NB mnp_1} {mnp1 1 10 2 mnp_1 NB mnp_2} {mnp2 1 10 2 mnp_2 NB mnp_3} {mnp3 1 10 2 mnp_3 NB VSS} {mnx 1 10 8 XC XC VSS} {ms10 1 10 1 SD VBN ms1_1} {ms11 1 10 1 ms1_1 VBN ms1_2} {ms12 1 10 1 ms1_2 VBN ms1_3} {ms13 1 10 1 ms1_3 VBN VSS}}
     {{mn3a0 1 10 5 FA NB mn3a_1} {mn3b0 1 10 5 FB NB mn3b_1} {mn3a1 1 10 5 mn3a_1 NB mn3a_2} {mn3b1 1 10 5 mn3b_1 NB mn3b_2}}
     {{mn3b2 1 10 5 mn3b_2 NB mn3b_3} {mn3a2 1 10 5 mn3a_2 NB mn3a_3} {mn3b3 1 10 5 mn3b_3 NB VSS} {mn3a3 1 10 5 mn3a_3 NB VSS}}
     {{mn4a 4 1 1 CMP VCN FA} {mn4b 4 1 1 DA VCN FB} {mnc 4 1 1 VCN VCN XC} {mn7cas 2 1 1 OUT VCN N7}}
@@ -145,13 +145,15 @@ proc durac_ota {} {
     set ports {VDD VSS INP INN OUT CMP VBN PGX VCP}
     # buses: VDD and the lines that follow it (the other loop's line PGX, VCP, the start mirror's
     # SD and the live sense X, then CMP between DA and OUT), over the buses' VDD well, then the
-    # nets tied to VSS or the inputs (the bias diode NB and the start node SN among them)
-    set x0 [expr {[buses {VDD PGX VCP SD X VBP DA CMP OUT VSS VBN NB SN INP INN TAIL FA FB VCN XC N7 mn3a_2 mn3b_2} 0.5 VDD OUT] + 3.0}]
-    # NMOS rows; the two that carry a line that follows VDD (VBP and X in the second bias row, DA
-    # CMP OUT in the cascode row) have it on the lowest tracks, over a VDD well strip
+    # nets tied to VSS or the inputs (the bias diode NB among them)
+    set x0 [expr {[buses {VDD PGX VCP SD X VBP DA CMP OUT VSS VBN NB INP INN TAIL FA FB VCN XC N7 mn3a_2 mn3b_2} 0.5 VDD OUT] + 3.0}]
+    # NMOS rows; those that carry a line that follows VDD (the live sense X beside the bias diode,
+    # VBP and the start mirror's SD in the second bias row, DA CMP OUT in the cascode row) have it
+    # on the lowest tracks, over a VDD well strip; the bias diode NB above a VSS guard, away from X
     set y 0
-    foreach row [lrange $OTA_N 0 2] {set y [mosrow nmos $x0 $y $row VSS 2.0 1.0]}
-    set y [mosrow nmos $x0 [expr {$y + 2.0}] [lindex $OTA_N 3] VSS 2.0 1.0 {VDD+a VBP X VDD+b} VDD+b]
+    foreach row [lrange $OTA_N 0 1] {set y [mosrow nmos $x0 $y $row VSS 2.0 1.0]}
+    set y [mosrow nmos $x0 [expr {$y + 2.0}] [lindex $OTA_N 2] VSS 2.0 1.0 {VDD+a X VDD+b VSS+c NB} VDD+b]
+    set y [mosrow nmos $x0 [expr {$y + 2.0}] [lindex $OTA_N 3] VSS 2.0 1.0 {VDD+a VBP SD VDD+b} VDD+b]
     foreach row [lrange $OTA_N 4 end-1] {set y [mosrow nmos $x0 $y $row VSS 2.0 1.0]}
     set y [mosrow nmos $x0 [expr {$y + 2.0}] [lindex $OTA_N end] VSS 2.0 1.0 {VDD+a DA CMP OUT VSS+g} OUT]
     set y2 [mosrow pmos $x0 [expr {$y + 1.0}] $OTA_P2 TAIL]
@@ -163,9 +165,9 @@ proc durac_ota {} {
     # P0's well and tie), CMP between DA and a VDD guard, the gates between guards
     set y [mosrow pmos $x0 [expr {max($y2, $yc + 2.0) + 1.0}] $OTA_P0 VDD 1.0 1.0 {TAIL VSS+a VCN VSS+b VDD} VDD 1]
     set y [mosrow pmos $x0 $y $OTA_P1 VDD 1.0 2.0 {VDD OUT VBP DA CMP VDD+t} * 1]
-    # P3: the VSS-referred drains (NB, SN) lowest, each under VSS guards, off the well; the well
-    # from the VDD-referred tracks (NCP, SD, X) up, the gate lines (PGX, VCP) between VDD guards
-    mosrow pmos $x0 $y $OTA_P3 VDD 1.0 1.0 {VSS+g NB VSS+a SN VSS+b NCP SD X VDD} NCP 1
+    # P3: the VSS-referred drain NB lowest, between VSS guards, off the well; the well from the
+    # VDD-referred tracks (NCP, S3, SD, X) up, the gate lines (PGX, VCP) between VDD guards
+    mosrow pmos $x0 $y $OTA_P3 VDD 1.0 1.0 {VSS+g NB VSS+a NCP S3 SD X VDD} NCP 1
     drawbuses $ports
 }
 
