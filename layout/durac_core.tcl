@@ -27,7 +27,7 @@ set N_RCTAT 26 ;# R_CTAT segments
 set CBYP_W 26.0 ;# bypass MIM, each of XCBP and XCBC is 2 of these (m=2)
 set CBYP_M 2
 # durac_ota, row by row; a piece: name finger-W L fingers drain gate source. A device cut into
-# pieces (MN7 into 2 x 20 fingers, M1A/M1B into 2 x 1 finger) is one device again after the
+# pieces (MN7 into 19 + 19 + 18 fingers, M1A/M1B into 2 x 1 finger) is one device again after the
 # parallel merge. PMOS rows P0 and P1 sit in the VDD well, P2 (the input pair, A B B A) in the
 # TAIL well, P3 (the bias copy of the other line and the start branch, R28) in the VDD well from
 # its VDD-referred tracks up.
@@ -59,8 +59,9 @@ set OTA_P3 {
     {msw   1 1 1 NB X S3}
 }
 set OTA_N {
-    {{mn7a 1 10 20 N7 NB VSS}}
-    {{mn7b 1 10 20 N7 NB VSS}}
+    {{mn7a 1 10 19 N7 NB VSS}}
+    {{mn7b 1 10 19 N7 NB VSS}}
+    {{mn7c 1 10 18 N7 NB VSS}}
     {{mbd0 1 10 4 NB NB mbd_1} {mbd1 1 10 4 mbd_1 NB mbd_2} {mbd2 1 10 4 mbd_2 NB mbd_3} {mbd3 1 10 4 mbd_3 NB VSS} {mcn0 1 10 1 X VBN mcn_1} {mcn1 1 10 1 mcn_1 VBN mcn_2} {mcn2 1 10 1 mcn_2 VBN mcn_3} {mcn3 1 10 1 mcn_3 VBN VSS}}
     {{mnp0 1 10 2 VBP NB mnp_1} {mnp1 1 10 2 mnp_1 NB mnp_2} {mnp2 1 10 2 mnp_2 NB mnp_3} {mnp3 1 10 2 mnp_3 NB VSS} {mnx 1 10 8 XC XC VSS} {ms10 1 10 1 SD VBN ms1_1} {ms11 1 10 1 ms1_1 VBN ms1_2} {ms12 1 10 1 ms1_2 VBN ms1_3} {ms13 1 10 1 ms1_3 VBN VSS}}
     {{mn3a0 1 10 5 FA NB mn3a_1} {mn3b0 1 10 5 FB NB mn3b_1} {mn3a1 1 10 5 mn3a_1 NB mn3a_2} {mn3b1 1 10 5 mn3b_1 NB mn3b_2}}
@@ -151,10 +152,10 @@ proc durac_ota {} {
     # VBP and the start mirror's SD in the second bias row, DA CMP OUT in the cascode row) have it
     # on the lowest tracks, over a VDD well strip; the bias diode NB above a VSS guard, away from X
     set y 0
-    foreach row [lrange $OTA_N 0 1] {set y [mosrow nmos $x0 $y $row VSS 2.0 1.0]}
-    set y [mosrow nmos $x0 [expr {$y + 2.0}] [lindex $OTA_N 2] VSS 2.0 1.0 {VDD+a X VDD+b VSS+c NB} VDD+b]
-    set y [mosrow nmos $x0 [expr {$y + 2.0}] [lindex $OTA_N 3] VSS 2.0 1.0 {VDD+a VBP SD VDD+b} VDD+b]
-    foreach row [lrange $OTA_N 4 end-1] {set y [mosrow nmos $x0 $y $row VSS 2.0 1.0]}
+    foreach row [lrange $OTA_N 0 2] {set y [mosrow nmos $x0 $y $row VSS 2.0 1.0]}
+    set y [mosrow nmos $x0 [expr {$y + 2.0}] [lindex $OTA_N 3] VSS 2.0 1.0 {VDD+a X VDD+b VSS+c NB} VDD+b]
+    set y [mosrow nmos $x0 [expr {$y + 2.0}] [lindex $OTA_N 4] VSS 2.0 1.0 {VDD+a VBP SD VDD+b} VDD+b]
+    foreach row [lrange $OTA_N 5 end-1] {set y [mosrow nmos $x0 $y $row VSS 2.0 1.0]}
     set y [mosrow nmos $x0 [expr {$y + 2.0}] [lindex $OTA_N end] VSS 2.0 1.0 {VDD+a DA CMP OUT VSS+g} OUT]
     set y2 [mosrow pmos $x0 [expr {$y + 1.0}] $OTA_P2 TAIL]
     # the VCN MIM beside the input pair
