@@ -123,7 +123,8 @@ NPN_OFF_FROM_C = 60.0
 # residues (trim bench at slow_cold, pins bench at slow_cold and fast_hot) where the operating point
 # just before it had converged; from 0 on those nodes the same decks converge
 NODESET_FLOOR_V = 1e-6
-_NODESET = re.compile(r"(v\([^)]+\)=)(\S+)")
+# a node's value where it is a number (an expression such as {vdd-0.76} is left as written)
+_NODESET = re.compile(r"(v\([^)]+\)=)([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 
 
 def quiet_nodesets(line):

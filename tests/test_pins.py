@@ -100,3 +100,10 @@ def test_nodesets_under_vntol_are_written_as_zero():
     line = ".nodeset v(test_en)=3.65974277e-10 v(xtop.isum)=1.04408962 v(a)=-2e-07 v(b)=1e-06"
     assert fixture.quiet_nodesets(line) == ".nodeset v(test_en)=0 v(xtop.isum)=1.04408962 v(a)=0 v(b)=1e-06"
     assert fixture.quiet_nodesets("R_X X 0 1k") == "R_X X 0 1k"
+
+
+def test_quiet_nodesets_leaves_expressions():
+    import fixture
+    # the op bench's named nodes are set by expressions of the supply: left as written
+    line = ".nodeset v(xtop.pgp)={vdd-0.76} v(xtop.xgen.va)={0.70} v(x)=2e-9"
+    assert fixture.quiet_nodesets(line) == ".nodeset v(xtop.pgp)={vdd-0.76} v(xtop.xgen.va)={0.70} v(x)=0"
