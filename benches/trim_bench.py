@@ -12,7 +12,9 @@ reads them ("name = value"):
   idd_30_ua, idd_33_ua, idd_36_ua, idd_max_ua   VDD current less IOUT at 3.0, 3.3, 3.6 V and the
                        largest over 3.0..3.6 V, corner temperature, trimmed codes, test off (R28)
 and for the datasheet slope_code, level_code, untrimmed_err_pct, untrimmed_tc_dev_pct,
-itest_vs_load_pct, idd_op_ua and the 1 MHz ripple contributions (R4). Checks of R9 and R25: every
+itest_vs_load_pct, idd_op_ua and the ripple contributions at 1 and 20 MHz (R4): each wire
+estimate's share, the rest and their sum, and each bias line's ripple against the rail that holds
+it. Checks of R9 and R25: every
 step refuses a failed or fallback analysis and a short sweep; the chosen codes are read again in a
 separate process and must agree within 1e-6 of the value; I_P(105)/I_P(27) must lie in 1.2..1.3 to
 show that the temperature moved. Any failure exits non-zero.
@@ -88,21 +90,43 @@ def trim_codes(m, log=print):
     return slope, level, itest_at, curves
 
 
+# bias lines whose ripple against their rail is printed at 1 and 20 MHz (mV per V of VDD): the
+# gate lines and the PMOS-side lines follow VDD, the level mirror's input cascode bias VB follows VSS
+RIPPLE_LINES = {
+    "pgp": ("xtop.pgp", "vdd"),
+    "pgc": ("xtop.pgc", "vdd"),
+    "vcp": ("xtop.vcp", "vdd"),
+    "vbc": ("xtop.xslope.vbc", "vdd"),
+    "pgl": ("xtop.xlevel.pgl", "vdd"),
+    "vcl": ("xtop.xlevel.vcl", "vdd"),
+    "vbl": ("xtop.xlevel.vbl", "vdd"),
+    "vb": ("xtop.xlevel.vb", None),
+}
+RIPPLE_F = {"": "1meg", "_20mhz": "20meg"}   # figure suffix: frequency of a share
+
+
 def ripple():
     """Body lines of the ripple step (after its operating point), and the figures it prints."""
     body = ["let idc = i(vload)", "print idc", "ac lin 20 1meg 20meg",
             "let r1 = mag(i(vload)[0])", "let r20 = mag(i(vload)[19])",
             'print r1', 'print r20',
-            "let re1 = real(i(vload)[0])", "let im1 = imag(i(vload)[0])",
-            "let re_total = re1", "let im_total = im1", "print re_total", "print im_total",
-            "let gp = mag(v(xtop.pgp)[0] - v(vdd)[0])", "let gc = mag(v(xtop.pgc)[0] - v(vdd)[0])",
-            'let vsg_pgp = gp', 'let vsg_pgc = gc', 'print vsg_pgp', 'print vsg_pgc',
-            # the datasheet's ripple curve: |i_ac| per volt of VDD from 1 kHz to 100 MHz (docs/plots.py)
-            "ac dec 10 1k 100meg", "let ripple_a_per_v = mag(i(vload))", f"wrdata {RIPPLE_FILE} ripple_a_per_v"]
+            "let re_total = real(i(vload)[0])", "let im_total = imag(i(vload)[0])",
+            "print re_total", "print im_total",
+            "let re_total_20mhz = real(i(vload)[19])", "let im_total_20mhz = imag(i(vload)[19])",
+            "print re_total_20mhz", "print im_total_20mhz"]
+    for name, (node, rail) in RIPPLE_LINES.items():
+        for k, sfx in ((0, ""), (19, "_20mhz")):
+            against = f" - v({rail})[{k}]" if rail else ""
+            body += [f"let vsg_{name}{sfx} = mag(v({node})[{k}]{against})", f"print vsg_{name}{sfx}"]
+    # the datasheet's ripple curve: |i_ac| per volt of VDD from 1 kHz to 100 MHz (docs/plots.py)
+    body += ["ac dec 10 1k 100meg", "let ripple_a_per_v = mag(i(vload))", f"wrdata {RIPPLE_FILE} ripple_a_per_v"]
+    # each wire estimate removed in turn (ngspice's `ac lin 2` gives one point: one run a frequency)
     for name, inst in RIPPLE_CAPS.items():
-        body += [f"alter @c.{inst}.c1[w]=1e-3", "ac lin 1 1meg 1meg",
-                 "let re1 = real(i(vload))", "let im1 = imag(i(vload))",
-                 f"let re_{name} = re1", f"let im_{name} = im1", f"print re_{name}", f"print im_{name}"]
+        body += [f"alter @c.{inst}.c1[w]=1e-3"]
+        for sfx, f in RIPPLE_F.items():
+            body += [f"ac lin 1 {f} {f}",
+                     f"let re_{name}{sfx} = real(i(vload))", f"let im_{name}{sfx} = imag(i(vload))",
+                     f"print re_{name}{sfx}", f"print im_{name}{sfx}"]
     return body
 
 
@@ -173,22 +197,24 @@ def run():
     r1, r20 = steps.need(figs, ["r1", "r20"], step)
     out["psr_1mhz_pct_per_v"] = measure.ripple_pct_per_v(r1, i_dc)
     out["psr_20mhz_pct_per_v"] = measure.ripple_pct_per_v(r20, i_dc)
-    for name in ("pgp", "pgc"):
-        out[f"ripple_vsg_{name}_mv_per_v"] = steps.need(figs, [f"vsg_{name}"], step)[0] * 1e3
+    for name in RIPPLE_LINES:
+        for sfx in RIPPLE_F:
+            out[f"ripple_vsg_{name}{sfx}_mv_per_v"] = steps.need(figs, [f"vsg_{name}{sfx}"], step)[0] * 1e3
     # the wire loads are removed one after another: each share is the change its removal makes,
-    # and what is left with all of them removed (the gate lines, the devices' own capacitance) is
-    # the rest, so the shares add up to the total as phasors
-    total = complex(*steps.need(figs, ["re_total", "im_total"], step))
-    before = total
-    shares = {}
-    for name in RIPPLE_CAPS:
-        without = complex(*steps.need(figs, [f"re_{name}", f"im_{name}"], step))
-        shares[name] = before - without
-        before = without
-    shares["rest"] = before
-    for name, share in shares.items():
-        out[f"ripple_{name}_pct_per_v"] = measure.ripple_pct_per_v(share, i_dc)
-    out["ripple_sum_pct_per_v"] = sum(out[f"ripple_{n}_pct_per_v"] for n in shares)
+    # and what is left with all of them removed (the lines, the devices' own capacitance) is the
+    # rest, so the shares add up to the total as phasors; at 1 MHz and at 20 MHz alike
+    for sfx in RIPPLE_F:
+        total = complex(*steps.need(figs, [f"re_total{sfx}", f"im_total{sfx}"], step))
+        before = total
+        shares = {}
+        for name in RIPPLE_CAPS:
+            without = complex(*steps.need(figs, [f"re_{name}{sfx}", f"im_{name}{sfx}"], step))
+            shares[name] = before - without
+            before = without
+        shares["rest"] = before
+        for name, share in shares.items():
+            out[f"ripple_{name}{sfx}_pct_per_v"] = measure.ripple_pct_per_v(share, i_dc)
+        out[f"ripple_sum{sfx}_pct_per_v"] = sum(out[f"ripple_{n}{sfx}_pct_per_v"] for n in shares)
 
     # R9, R25: the chosen codes read again at 27 C in a process of their own, from the 27 C solution
     m.restore(at_27)
