@@ -39,14 +39,16 @@ T_REF = 27.0
 T_POWERUP = 40e-6
 REREAD = 1e-6            # the same codes read in two processes agree within this share (R25)
 RIPPLE_FILE = "ripple_ac.txt"   # written in the run's folder by the ripple step (docs/plots.py)
-# estimated wire loads whose 1 MHz ripple share is printed (R4): the instance's cap_cmim C1,
-# and the width (um) that removes it
+# estimated wire loads whose ripple share is printed at 1 and 20 MHz (R4): the instance's cap_cmim C1;
+# the gate lines' routes and, since the mirrors are drawn, the ISUM and IOUT routes between them
+# to VSS (_s) and VDD (_d) (netlist/durac_top.sp)
 RIPPLE_CAPS = {
     "cw_pgp": "xtop.xcw_pgp",
     "cw_pgc": "xtop.xcw_pgc",
-    "cw_isum": "xtop.xslope.xcw_isum",
-    "cw_diode": "xtop.xlevel.xcw_diode",
-    "cw_iout": "xtop.xlevel.xcw_iout",
+    "cw_isum_s": "xtop.xcw_isum_s",
+    "cw_isum_d": "xtop.xcw_isum_d",
+    "cw_iout_s": "xtop.xcw_iout_s",
+    "cw_iout_d": "xtop.xcw_iout_d",
 }
 
 

@@ -1,0 +1,277 @@
+# Durac drawn mirrors: durac_slope_mirror and durac_level_mirror on IHP SG13G2, placed by hand.
+# Run from the project's root (writes build/layout/CELL.gds):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/mirrors_arrays.tcl
+# The wiring plan is the core's (layout/durac_core.tcl, primitives in layout/draw.tcl): one row of
+# pieces a device group, metal2 tracks a net under each row (gates above), metal4 buses at the left
+# edge where the ports are labelled, MIM caps on metal5/TopMetal1. Shields (design review R35):
+# the lines and nodes that follow VDD (PGP, PGC, VCP, VBC, AS, PGL, VCL, VBL, AR, the unit and
+# cascode-gate nodes) lie over VDD wells with VDD guard tracks beside the gate lines
+# (docs/failures.md, items 36, 39, 40); the nodes held from VSS (ISUM, IOUT, VB, VB2 and the input
+# pair's nodes) lie over the substrate, their tracks lowest in a row with VSS guard tracks beside
+# them, and their buses right of the buses' VDD well. Each unit array is common-centroid: its
+# slots (two fingers each) are point-symmetric about the array's centre, every group spread over
+# the half by its share, the two smallest bits and one dummy finger in the centre pair; dummy
+# fingers at both ends of each row and a dummy row at the bottom and top, every terminal on VDD.
+# Global names carry SM_ (slope) or LM_ (level) so the script merges with the other leaves'.
+
+# ---- sizes: one place to follow the leaf netlists (build/xschem/CELL.spice) ----
+set SM_UNIT_L 4.0 ;# slope units: the core's W1 L4 (PTAT copy MPP, CTAT bits MC0..MC6)
+set SM_CASC_L 1.0 ;# their cascodes W1 L1
+set SM_U_RC {8 12} ;# unit array: rows, slots a row (192 fingers: 191 units and one dummy)
+set SM_C_RC {4 24} ;# cascode array: rows, slots a row
+set SM_CBC_W 18.0 ;# CBC MIM side (VBC to VDD)
+set LM_UNIT_L 8.0 ;# level units W1 L8 (diode MPL, fixed half MPF, bits MO0..MO7)
+set LM_CASC_L 2.0 ;# their cascodes W1 L2
+set LM_U_RC {16 20} ;# unit array: rows, slots a row (640 fingers: 639 units and one dummy)
+set LM_C_RC {8 40} ;# cascode array
+set LM_CF_W 26.0 ;# CF (ISUM to VSS) as 4 MIMs of this side in a row (52 um square in the schematic;
+                  ;# a metal5 plate wider than 30 um both ways needs slits, Slt.c.M5)
+set LM_CVL_W 16.0 ;# CVL MIM side (VCL to VDD)
+set LM_CBL_W 26.0 ;# CBL MIM side (VBL to VDD)
+
+source layout/draw.tcl
+
+# a unique generated-cell name
+proc SM_nm {p} {return ${p}[incr ::SM_count]}
+set SM_count 0
+
+# ---- common-centroid map: R x C slots; pairs {{group npairs} ...} fill all pairs but the
+# centre one; returns an array list (r,c) -> group, or centre_a / centre_b for the centre pair
+proc SM_ccmap {R C pairs} {
+    set n [expr {$R * $C / 2 - 1}]
+    set seq {}
+    foreach pd $pairs {
+        lassign $pd grp np
+        for {set k 0} {$k < $np} {incr k} {lappend seq [list [expr {($k + 0.5) * $n / double($np)}] $grp]}
+    }
+    if {[llength $seq] != $n} {error "centroid map: $n pairs to fill, [llength $seq] given"}
+    set seq [lsort -real -stride 2 -index 0 [join $seq]]
+    set ra [expr {$R / 2 - 1}]; set ca [expr {$C / 2 - 1}]
+    set i 0
+    for {set r 0} {$r < $R / 2} {incr r} {
+        for {set c 0} {$c < $C} {incr c} {
+            set rm [expr {$R - 1 - $r}]; set cm [expr {$C - 1 - $c}]
+            if {$r == $ra && $c == $ca} {set m($r,$c) centre_a; set m($rm,$cm) centre_b; continue}
+            set g [lindex $seq [expr {2 * $i + 1}]]; incr i
+            set m($r,$c) $g; set m($rm,$cm) $g
+        }
+    }
+    return [array get m]
+}
+
+# ---- one common-centroid array of unit fingers (W1, length L), rows from y up; nets: array
+# group -> {drain gate source}; centre: {group1 group0}, the two smallest bits: the centre pair
+# is [group1 group0] and, mirrored, [dummy group1], single fingers. A dummy finger at both ends
+# of every row, a dummy row below and above. Returns the top.
+proc SM_array {pfx x0 y R C L pairs netsl centre {gap 1.0}} {
+    array set nets $netsl
+    array set m [SM_ccmap $R $C $pairs]
+    lassign $centre g1 g0
+    set dmy {VDD VDD VDD}
+    set rows {}
+    lappend rows [lrepeat $C dummy]
+    for {set r 0} {$r < $R} {incr r} {
+        set row {}
+        for {set c 0} {$c < $C} {incr c} {lappend row $m($r,$c)}
+        lappend rows $row
+    }
+    lappend rows [lrepeat $C dummy]
+    foreach row $rows {
+        set pcs [list [concat [SM_nm $pfx] 1 $L 1 $dmy]]
+        foreach g $row {
+            switch $g {
+                dummy {lappend pcs [concat [SM_nm $pfx] 1 $L 2 $dmy]}
+                centre_a {lappend pcs [concat [SM_nm $pfx] 1 $L 1 $nets($g1)] [concat [SM_nm $pfx] 1 $L 1 $nets($g0)]}
+                centre_b {lappend pcs [concat [SM_nm $pfx] 1 $L 1 $dmy] [concat [SM_nm $pfx] 1 $L 1 $nets($g1)]}
+                default {lappend pcs [concat [SM_nm $pfx] 1 $L 2 $nets($g)]}
+            }
+        }
+        lappend pcs [concat [SM_nm $pfx] 1 $L 1 $dmy]
+        set y [mosrow pmos $x0 $y $pcs VDD $gap 1.0 {} * 1]
+    }
+    return $y
+}
+
+# the right edge of what is drawn so far in the edit cell
+proc SM_right {} {
+    select top cell
+    set b [box values]
+    select clear
+    return [lindex $b 2]
+}
+
+# ---- durac_slope_mirror ----
+# Bottom to top: the bias NMOS row (VBC's sink) with the CBC MIM to its right, the bias PMOS row
+# (the common gate MCG on ISUM, the VBC stack), the bit drivers (NMOS row, PMOS row), the cascode
+# array, the unit array.
+proc durac_slope_mirror {} {
+    global SM_UNIT_L SM_CASC_L SM_U_RC SM_C_RC SM_CBC_W
+    cellname create durac_slope_mirror; load durac_slope_mirror
+    set ports {VDD VSS PGP PGC VCP SLOPE0 SLOPE1 SLOPE2 SLOPE3 SLOPE4 SLOPE5 SLOPE6 ISUM}
+    # buses: ISUM, the nets held from VSS and the pins' logic at the left, then VDD and the lines
+    # that follow it over the buses' VDD well (the cascode gates CGk follow VCP), nearest the rows:
+    # the many long tracks of the lines then cross no bus held from VSS, and the rows' wells,
+    # which reach left to the buses' well, lie under no bus held from VSS
+    set wl {VDD VCP PGC PGP VBC NBM AS NP}
+    for {set k 0} {$k < 7} {incr k} {lappend wl NC$k}
+    for {set k 0} {$k < 7} {incr k} {lappend wl CG$k}
+    set nl {VSS ISUM NB1}
+    for {set k 0} {$k < 7} {incr k} {lappend nl SLOPE$k SLOPE${k}_B SLOPE${k}_U SLOPE${k}_T}
+    set x0 [expr {[buses [concat $nl $wl] 0.5 VDD CG6] + 3.0}]
+    # bias NMOS: the VBC sink's drain (follows VDD) lowest over a VDD well strip, a VSS guard,
+    # then NB1 (an NMOS diode, held from VSS)
+    set y 2.0
+    set y [mosrow nmos $x0 $y {{smbn1 1 4 1 NB1 NB1 VSS} {smbn2 1 4 1 VBC NB1 VSS}} VSS 2.0 2.0 \
+        {VBC VSS+g NB1 VSS} VBC]
+    # CBC (top VDD, bottom VBC, over a VDD well) right of that row
+    set xc [expr {[SM_right] + 8.0}]
+    lassign [mim smcbc $SM_CBC_W 1 1 $xc 0.0 VDD VBC 3.0 1] xcr ycr
+    # bias PMOS: ISUM (the common gate's source stripe, the inner one: the least junction) and
+    # NB1 lowest over the substrate between VSS guards, then the lines over the well
+    set pcs {{smbu 1 4 4 NB1 PGP VDD} {smbd1 1 4 1 NBM NBM VDD} {smbd2 0.4 4 1 VBC VBC NBM} {smcg 2 1 2 AS VBC ISUM}}
+    set y [mosrow pmos $x0 $y $pcs VDD 1.0 2.0 {VSS+a ISUM VSS+b NB1 VSS+c AS VBC NBM VDD} AS 1]
+    set y [expr {max($y, $ycr + 3.0)}]
+    # bit drivers: per bit the pass-side and pull-up-side inverters and the second inverter (NMOS
+    # row), the NMOS floor (a row of floors), the pass and the pull-up (PMOS rows)
+    set npcs {}; set ppcs {}; set fpcs {}; set ord {}
+    for {set k 0} {$k < 7} {incr k} {
+        set s SLOPE$k
+        lappend npcs [list smin$k 1 0.5 1 ${s}_B $s VSS] [list smun$k 1 0.5 1 ${s}_U $s VSS] \
+            [list smtn$k 1 0.5 1 ${s}_T ${s}_U VSS]
+        lappend fpcs [list smfc$k 1 2 1 VDD VCP CG$k]
+        lappend ppcs [list smip$k 10 0.5 1 ${s}_B $s VDD] [list smup$k 1 0.5 1 ${s}_U $s VDD] \
+            [list smtp$k 3 0.5 1 ${s}_T ${s}_U VDD] [list smpc$k 1 1 1 CG$k ${s}_B VCP] [list smuc$k 1 2 1 CG$k ${s}_T VDD]
+        lappend ord CG$k
+    }
+    set y [mosrow nmos $x0 [expr {$y + 2.0}] $npcs VSS 1.0 2.0]
+    # the floors in a row of their own: the cascode gates CGk and VDD over a VDD well strip, the
+    # gate line VCP between VDD guard tracks (beside logic tracks it kept 11 fF to VSS)
+    set y [mosrow nmos $x0 [expr {$y + 2.0}] $fpcs VSS 1.0 2.0 [concat $ord VDD] VDD 1]
+    # the PMOS two bits a row: the W10 inverter's far edge within 20 um of the row's well tie
+    # over its gate tracks (LU.a)
+    for {set k 0} {$k < 7} {incr k 2} {
+        set y [mosrow pmos $x0 $y [lrange $ppcs [expr {5 * $k}] [expr {5 * $k + 9}]] VDD 1.0 1.0 {} * 1]
+    }
+    # cascode array (AS, the unit nodes, the cascode gates), then the unit array; groups: the
+    # PTAT copy P (64 units) among the CTAT bits 6..2; bits 1 and 0 in the centre pair
+    set pairs {{P 16} {6 16} {5 8} {4 4} {3 2} {2 1}}
+    set cn [list P {AS VCP NP}]
+    set un [list P {NP PGP VDD}]
+    for {set k 0} {$k < 7} {incr k} {lappend cn $k [list AS CG$k NC$k]; lappend un $k [list NC$k PGC VDD]}
+    lassign $SM_C_RC r c
+    set y [SM_array smc $x0 $y $r $c $SM_CASC_L $pairs $cn {1 0}]
+    lassign $SM_U_RC r c
+    set y [SM_array smu $x0 $y $r $c $SM_UNIT_L $pairs $un {1 0}]
+    drawbuses $ports
+}
+
+# ---- durac_level_mirror ----
+# Bottom to top: the input pair (MN1, MN3 interleaved A B B A over two rows), the cascodes and
+# VSS-side diodes, the sinks of the VDD-side lines; the bit drivers' and the test decode's NMOS
+# rows (MIOFF with them), the MIMs (CF, CVL, CBL) to the right of the NMOS rows; the common gates
+# MSI and MST, the decode's and the drivers' PMOS rows, the bias PMOS, the cascode array, the
+# unit array.
+proc durac_level_mirror {} {
+    global LM_UNIT_L LM_CASC_L LM_U_RC LM_C_RC LM_CF_W LM_CVL_W LM_CBL_W
+    cellname create durac_level_mirror; load durac_level_mirror
+    set ports {VDD VSS ISUM LEVEL0 LEVEL1 LEVEL2 LEVEL3 LEVEL4 LEVEL5 LEVEL6 LEVEL7 TEST_EN TEST_SEL1 IOUT ITEST}
+    set wl {VDD VCL VBL PGL AR NB NCT XL NF GI GT}
+    for {set k 0} {$k < 8} {incr k} {lappend wl NO$k}
+    for {set k 0} {$k < 8} {incr k} {lappend wl CG$k}
+    set nl {VSS IOUT ISUM VB VB2 NV2 NX NX2 NY NY2 NW ITEST}
+    for {set k 0} {$k < 8} {incr k} {lappend nl LEVEL$k LEVEL${k}_B LEVEL${k}_U LEVEL${k}_T}
+    lappend nl TEST_EN TEST_SEL1 TEST_EN_B TEST_EN_T TEST_SEL1_B TEST_SEL1_T SEL_B NSL SEL ET_B ET EI EI_B
+    set x0 [expr {[buses [concat $nl $wl] 0.5 VDD CG7] + 3.0}]
+    set y 0.0
+    # input diode MN1 and copy MN3 (W24 L10 ng4 each half, fingers W6): A B B A, then B A A B
+    set y [mosrow nmos $x0 $y {{lmn1a0 6 10 2 NX ISUM NX2} {lmn3a0 6 10 2 NY ISUM NY2} {lmn3a1 6 10 2 NY ISUM NY2} {lmn1a1 6 10 2 NX ISUM NX2}} \
+        VSS 2.0 1.0 {VSS+a NX VSS+b NY VSS+c NX2 NY2}]
+    set y [mosrow nmos $x0 $y {{lmn3b0 6 10 2 NY2 ISUM VSS} {lmn1b0 6 10 2 NX2 ISUM VSS} {lmn1b1 6 10 2 NX2 ISUM VSS} {lmn3b1 6 10 2 NY2 ISUM VSS}} \
+        VSS 2.0 1.0]
+    # cascodes and the VSS-side diodes: every net here is held from VSS
+    set y [mosrow nmos $x0 $y {{lmn2 4 2 1 ISUM VB NX} {lmn4 4 2 1 NW VB NY} {lmnb 0.4 10 1 VB VB VSS} {lmnv2a 0.5 10 1 VB2 VB2 NV2} {lmnv2b 0.5 10 1 NV2 NV2 VSS}} \
+        VSS 2.0 2.0 {VSS+a ISUM VSS+b NX NY NW VB VB2 NV2 VSS}]
+    # the sinks of PGL (the second copy cascode), VCL, NB and VBL: those drains follow VDD, lowest
+    # over a VDD well strip, then a VSS guard, then NW (held from VSS)
+    set y [mosrow nmos $x0 [expr {$y + 2.0}] {{lmn5 2 2 1 PGL VB2 NW} {lmnk 0.75 10 1 VCL ISUM VSS} {lmbn 0.4 10 1 NB ISUM VSS} {lmbs 0.4 10 1 VBL ISUM VSS}} \
+        VSS 2.0 2.0 {PGL VCL NB VBL VSS+g NW VSS} VBL]
+    # bit drivers' inverters, four bits a row
+    foreach bits {{0 1 2 3} {4 5 6 7}} {
+        set pcs {}; set ord {}
+        foreach k $bits {
+            set s LEVEL$k
+            lappend pcs [list lmin$k 1 0.5 1 ${s}_B $s VSS] [list lmun$k 1 0.5 1 ${s}_U $s VSS] \
+                [list lmtn$k 1 0.5 1 ${s}_T ${s}_U VSS]
+        }
+        set y [mosrow nmos $x0 [expr {$y + 2.0}] $pcs VSS 1.0 2.0]
+    }
+    # the floors of the cascode gates and of GI, GT in a row of their own: CGk, GI, GT and VDD over
+    # a VDD well strip, the gate lines VCL and VBL between VDD guard tracks (among the drivers'
+    # logic tracks they kept 33 and 38 fF to VSS: 28 and 48 mV/V of 1 MHz ripple at tt)
+    set pcs {}; set ord {}
+    for {set k 0} {$k < 8} {incr k} {lappend pcs [list lmfc$k 1 2 1 VDD VCL CG$k]; lappend ord CG$k}
+    lappend pcs {lmfgi 1 2 1 VDD VBL GI} {lmfgt 1 2 1 VDD VBL GT}
+    set y [mosrow nmos $x0 [expr {$y + 2.0}] $pcs VSS 1.0 2.0 [concat $ord GI GT VDD] VDD 1]
+    # test decode NMOS with MIOFF: GI, GT and VBL (follow VDD) lowest over a VDD well strip, then
+    # IOUT between VSS guards
+    set pcs {{lmten 1 0.5 1 TEST_EN_B TEST_EN VSS} {lmttn 1 0.5 1 TEST_EN_T TEST_EN_B VSS}
+        {lmtsn 1 0.5 1 TEST_SEL1_B TEST_SEL1 VSS} {lmtst 1 0.5 1 TEST_SEL1_T TEST_SEL1_B VSS}
+        {lmslna 1 0.5 1 SEL_B TEST_EN_T NSL} {lmslnb 1 0.5 1 NSL TEST_SEL1_T VSS} {lmslin 1 0.5 1 SEL SEL_B VSS}
+        {lmietb 1 0.5 1 ET_B SEL VSS} {lmiet 1 0.5 1 ET ET_B VSS} {lmiei 1 0.5 1 EI SEL VSS} {lmieib 1 0.5 1 EI_B EI VSS}
+        {lmngi 1 0.5 1 GI EI VBL} {lmngt 1 0.5 1 GT ET VBL} {lmioff 0.5 1 1 IOUT ET VSS}}
+    set y [mosrow nmos $x0 [expr {$y + 2.0}] $pcs VSS 1.0 2.0 {VBL GI GT VDD VSS+g IOUT VSS+h} VDD]
+    # the MIMs right of the NMOS rows: CF (top ISUM, bottom VSS: over the substrate), CVL and CBL
+    # (top VDD, bottom the line, over a VDD well)
+    set xc [expr {[SM_right] + 8.0}]
+    lassign [mim lmcf $LM_CF_W 4 1 $xc 0.0 ISUM VSS 3.0 0] x1 yc
+    lassign [mim lmcvl $LM_CVL_W 1 1 [expr {$xc + 4.0}] [expr {$yc + 8.0}] VDD VCL 3.0 1] x1 yc
+    lassign [mim lmcbl $LM_CBL_W 1 1 [expr {$xc + 4.0}] [expr {$yc + 8.0}] VDD VBL 3.0 1] x1 yc
+    set y [expr {max($y, $yc + 3.0)}]
+    # the common gates: IOUT and ITEST (the inner stripes) lowest over the substrate between VSS
+    # guards, then AR over the well; their gates GI, GT between VDD guards
+    set y [mosrow pmos $x0 $y {{lmsi 2 0.5 2 AR GI IOUT} {lmst 2 0.5 2 AR GT ITEST}} VDD 1.0 2.0 \
+        {VSS+a IOUT VSS+b ITEST VSS+c AR} AR 1]
+    # test decode PMOS, two rows (LU.a)
+    set pcs {{lmtep 3 0.5 1 TEST_EN_B TEST_EN VDD} {lmttp 3 0.5 1 TEST_EN_T TEST_EN_B VDD}
+        {lmtsp 3 0.5 1 TEST_SEL1_B TEST_SEL1 VDD} {lmtstp 3 0.5 1 TEST_SEL1_T TEST_SEL1_B VDD}
+        {lmslpa 1 0.5 1 SEL_B TEST_EN_T VDD} {lmslpb 1 0.5 1 SEL_B TEST_SEL1_T VDD} {lmslip 1 0.5 1 SEL SEL_B VDD}}
+    set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0 {} * 1]
+    set pcs {{lmietbp 10 0.5 1 ET_B SEL VDD} {lmietp 1 0.5 1 ET ET_B VDD} {lmieip 1 0.5 1 EI SEL VDD} {lmieibp 1 0.5 1 EI_B EI VDD}
+        {lmpgi 1 0.5 1 GI EI_B VBL} {lmugi 1 2 1 GI ET_B VDD} {lmpgt 1 0.5 1 GT ET_B VBL} {lmugt 1 2 1 GT EI_B VDD}}
+    set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0 {} * 1]
+    # bit drivers' PMOS, two bits a row (LU.a, as the slope mirror's)
+    foreach bits {{0 1} {2 3} {4 5} {6 7}} {
+        set pcs {}
+        foreach k $bits {
+            set s LEVEL$k
+            lappend pcs [list lmip$k 10 0.5 1 ${s}_B $s VDD] [list lmup$k 1 0.5 1 ${s}_U $s VDD] \
+                [list lmtp$k 3 0.5 1 ${s}_T ${s}_U VDD] [list lmpc$k 1 1 1 CG$k ${s}_B VCL] [list lmuc$k 1 2 1 CG$k ${s}_T VDD]
+        }
+        set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0 {} * 1]
+    }
+    # bias PMOS: VB and VB2 (held from VSS) lowest over the substrate between VSS guards, the rest
+    # over the well
+    set pcs {{lmpvb0 1 8 16 VB NB VDD} {lmbd1 1 8 8 NB NB VDD} {lmpvb1 1 8 16 VB NB VDD} {lmpv2 1 8 8 VB2 NB VDD}
+        {lmct 1 8 2 NCT VCL VDD} {lmcb 1 2 16 VCL VCL NCT} {lmbd2 0.5 2 1 VBL VBL NB}}
+    set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0 {VSS+a VB VSS+b VB2 VSS+c NB NCT VCL VBL VDD} NB 1]
+    # cascode array (AR and PGL drains, the unit nodes, VCL and the cascode gates), then the unit
+    # array; groups: the diode line D (256 units), the fixed half F (128) among bits 7..2; bits
+    # 1 and 0 in the centre pair
+    set pairs {{D 64} {F 32} {7 32} {6 16} {5 8} {4 4} {3 2} {2 1}}
+    set cn [list D {PGL VCL XL} F {AR VCL NF}]
+    set un [list D {XL PGL VDD} F {NF PGL VDD}]
+    for {set k 0} {$k < 8} {incr k} {lappend cn $k [list AR CG$k NO$k]; lappend un $k [list NO$k PGL VDD]}
+    lassign $LM_C_RC r c
+    set y [SM_array lmc $x0 $y $r $c $LM_CASC_L $pairs $cn {1 0}]
+    lassign $LM_U_RC r c
+    set y [SM_array lmu $x0 $y $r $c $LM_UNIT_L $pairs $un {1 0}]
+    drawbuses $ports
+}
+
+gds readonly true
+foreach cell {durac_slope_mirror durac_level_mirror} {
+    $cell
+    select top cell
+    gds write $OUT/$cell.gds
+}
+quit -noprompt
