@@ -6,7 +6,8 @@
 # edge where the ports are labelled, MIM caps on metal5/TopMetal1. Shields (design review R35):
 # the lines and nodes that follow VDD (PGP, PGC, VCP, VBC, AS, PGL, VCL, VBL, AR, the unit and
 # cascode-gate nodes) lie over VDD wells with VDD guard tracks beside the gate lines
-# (docs/failures.md, items 36, 39, 40); the nodes held from VSS (ISUM, IOUT, VB, VB2 and the input
+# (docs/failures.md, items 36, 39, 40), each unit-to-cascode track of the arrays between guard
+# tracks on its cascode gate line (SM_array); the nodes held from VSS (ISUM, IOUT, VB, VB2 and the input
 # pair's nodes) lie over the substrate, their tracks lowest in a row with VSS guard tracks beside
 # them, and their buses right of the buses' VDD well. Each unit array is common-centroid: its
 # slots (two fingers each) are point-symmetric about the array's centre, every group spread over
@@ -20,6 +21,8 @@ set SM_CASC_L 1.0 ;# their cascodes W1 L1
 set SM_U_RC {8 12} ;# unit array: rows, slots a row (192 fingers: 191 units and one dummy)
 set SM_C_RC {4 24} ;# cascode array: rows, slots a row
 set SM_CBC_W 18.0 ;# CBC MIM side (VBC to VDD)
+set SM_C_GUARD 1 ;# guard tracks on VCP between the unit-to-cascode tracks of the cascode array
+set SM_U_GUARD 1 ;# and of the unit array
 set LM_UNIT_L 8.0 ;# level units W1 L8 (diode MPL, fixed half MPF, bits MO0..MO7)
 set LM_CASC_L 2.0 ;# their cascodes W1 L2
 set LM_U_RC {16 20} ;# unit array: rows, slots a row (640 fingers: 639 units and one dummy)
@@ -27,7 +30,9 @@ set LM_C_RC {8 40} ;# cascode array
 set LM_CF_W 26.0 ;# CF (ISUM to VSS) as 4 MIMs of this side in a row (52 um square in the schematic;
                   ;# a metal5 plate wider than 30 um both ways needs slits, Slt.c.M5)
 set LM_CVL_W 16.0 ;# CVL MIM side (VCL to VDD)
-set LM_CBL_W 26.0 ;# CBL MIM side (VBL to VDD)
+set LM_CBL_W 26.0 ;# CBL as 2 MIMs of this side (VBL to VDD)
+set LM_C_GUARD 1 ;# guard tracks on VCL between the unit-to-cascode tracks of the cascode array
+set LM_U_GUARD 1 ;# and of the unit array
 
 source layout/draw.tcl
 
@@ -63,7 +68,17 @@ proc SM_ccmap {R C pairs} {
 # group -> {drain gate source}; centre: {group1 group0}, the two smallest bits: the centre pair
 # is [group1 group0] and, mirrored, [dummy group1], single fingers. A dummy finger at both ends
 # of every row, a dummy row below and above. Returns the top.
-proc SM_array {pfx x0 y R C L pairs netsl centre {gap 1.0}} {
+# xnets: the unit-to-cascode nodes; line: the cascode gate line they follow. In each row the
+# tracks are VDD, then each unit-to-cascode track with a guard track on the line above it (the
+# longest track lowest, so that each guard covers the track over it), then the others (the
+# array's output node, the diode's drain) each with a guard on the line above it. The node of a
+# bit that is on follows the line; one that is off sits at VDD: beside each other they coupled
+# the line's ripple into the output (0.6-1.2 pF between bits of the level mirror), beside VDD
+# guards they did so more, beside the line they do not (the off bit's side only loads the line,
+# as a bypass to VDD would). 1 MHz ripple at tt, extracted: 6.41 %/V with the tracks side by side,
+# 3.29 with the guards and the lines' tracks away from VSS and logic. The guards put about 20 pF on
+# VCL (3.6 pF on VCP), which its ISUM/16 sink slews at 0.03 V/us: MCLP pulls it down at power-up.
+proc SM_array {pfx x0 y R C L pairs netsl centre xnets line {flags 0} {gap 1.0}} {
     array set nets $netsl
     array set m [SM_ccmap $R $C $pairs]
     lassign $centre g1 g0
@@ -87,9 +102,72 @@ proc SM_array {pfx x0 y R C L pairs netsl centre {gap 1.0}} {
             }
         }
         lappend pcs [concat [SM_nm $pfx] 1 $L 1 $dmy]
-        set y [mosrow pmos $x0 $y $pcs VDD $gap 1.0 {} * 1]
+        set y [mosrow pmos $x0 $y $pcs VDD $gap 1.0 [SM_order $pcs $xnets $line] * 1]
+        if {$flags} {foreach pc $pcs {SM_flags [lindex $pc 0] $L [lindex $pc 3]}}
     }
     return $y
+}
+
+# Metal1 flags on a piece's source/drain risers under its gates' lower ends, each half a gate
+# wide to either side of its riser, 0.2 um apart: the gate line's fringe from the poly ends,
+# which the extraction gives to the substrate whatever well lies under it (a W1 L8 gate 0.08 fF,
+# so PGL about 50 fF over the level mirror's 640 units: 2 %/V of 1 MHz ripple at tt), then ends
+# on the unit's own drain and VDD (a test row of 20 fingers: 1.57 -> 0.88 fF; PGL 52 -> 30 fF,
+# 1 MHz ripple at tt 3.29 -> 2.44 %/V)
+proc SM_flags {name L nf} {
+    global DX0
+    select cell $name
+    lassign [box values] bx1 by1
+    select clear
+    set sp [expr {$L + 0.38}]
+    set xs0 [expr {$bx1 + $DX0(pmos) + 0.15}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$xs0 + $k * $sp}]
+        set xa [expr {$k == 0 ? $xs - 0.13 : $xs - $sp / 2 + 0.1}]
+        set xb [expr {$k == $nf ? $xs + 0.13 : $xs + $sp / 2 - 0.1}]
+        rect metal1 $xa $by1 $xb [expr {$by1 + 0.45}]
+    }
+}
+
+# the track order of an array row (see SM_array): VDD, a guard, the unit-to-cascode tracks by
+# their right end, longest first, each with a guard on the line over it, then the other
+# source/drain nets, each with a guard over it
+proc SM_order {pcs xnets line} {
+    if {$line eq ""} {
+        set order {VDD}
+        foreach pc $pcs {foreach n [list [lindex $pc 4] [lindex $pc 6]] {if {$n ni $order} {lappend order $n}}}
+        return $order
+    }
+    set last {}
+    set i 0
+    foreach pc $pcs {
+        foreach n [list [lindex $pc 4] [lindex $pc 6]] {dict set last $n $i}
+        incr i
+    }
+    set xs {}; set others {}
+    dict for {n i} $last {
+        if {$n eq "VDD"} continue
+        if {$n in $xnets} {lappend xs [list $n $i]} else {lappend others [list $n $i]}
+    }
+    set order [list VDD $line+g0]
+    set k 1
+    foreach e [concat [lsort -integer -decreasing -index 1 $xs] [lsort -integer -decreasing -index 1 $others]] {
+        lappend order [lindex $e 0] $line+g$k
+        incr k
+    }
+    return $order
+}
+
+# the track order of a bit drivers' PMOS row: the pins' logic nodes lowest, then VDD, the
+# cascode gates and the line with a VDD guard over it. In piece order the line lay between a
+# cascode gate and the next bit's pass gate (SLOPE1_B, SLOPE3_B: 9 fF each to VCP, LEVEL3_B
+# 10 fF to VCL, held from VSS while the bit is on: 55-62 nA of 1 MHz ripple at tt)
+proc SM_drvorder {pin bits line} {
+    set order {}
+    foreach k $bits {lappend order ${pin}${k}_B ${pin}${k}_U ${pin}${k}_T}
+    lappend order VDD
+    foreach k $bits {lappend order CG$k}
+    return [concat $order $line VDD+t]
 }
 
 # the right edge of what is drawn so far in the edit cell
@@ -118,18 +196,18 @@ proc durac_slope_mirror {} {
     set nl {VSS ISUM NB1}
     for {set k 0} {$k < 7} {incr k} {lappend nl SLOPE$k SLOPE${k}_B SLOPE${k}_U SLOPE${k}_T}
     set x0 [expr {[buses [concat $nl $wl] 0.5 VDD CG6] + 3.0}]
-    # bias NMOS: the VBC sink's drain (follows VDD) lowest over a VDD well strip, a VSS guard,
-    # then NB1 (an NMOS diode, held from VSS)
+    # bias NMOS: the VBC sink's drain (follows VDD) lowest over a VDD well strip, a VDD guard and
+    # a VSS guard (VBC beside the VSS guard alone: 10 fF), then NB1 (an NMOS diode, held from VSS)
     set y 2.0
     set y [mosrow nmos $x0 $y {{smbn1 1 4 1 NB1 NB1 VSS} {smbn2 1 4 1 VBC NB1 VSS}} VSS 2.0 2.0 \
-        {VBC VSS+g NB1 VSS} VBC]
+        {VDD+a VBC VDD+g VSS+g NB1 VSS} VDD+g]
     # CBC (top VDD, bottom VBC, over a VDD well) right of that row
     set xc [expr {[SM_right] + 8.0}]
     lassign [mim smcbc $SM_CBC_W 1 1 $xc 0.0 VDD VBC 3.0 1] xcr ycr
     # bias PMOS: ISUM (the common gate's source stripe, the inner one: the least junction) and
     # NB1 lowest over the substrate between VSS guards, then the lines over the well
     set pcs {{smbu 1 4 4 NB1 PGP VDD} {smbd1 1 4 1 NBM NBM VDD} {smbd2 0.4 4 1 VBC VBC NBM} {smcg 2 1 2 AS VBC ISUM}}
-    set y [mosrow pmos $x0 $y $pcs VDD 1.0 2.0 {VSS+a ISUM VSS+b NB1 VSS+c AS VBC NBM VDD} AS 1]
+    set y [mosrow pmos $x0 $y $pcs VDD 1.0 2.0 {VSS+a ISUM VSS+b NB1 VSS+c VDD+d AS VBC NBM VDD} VDD+d 1]
     set y [expr {max($y, $ycr + 3.0)}]
     # bit drivers: per bit the pass-side and pull-up-side inverters and the second inverter (NMOS
     # row), the NMOS floor (a row of floors), the pass and the pull-up (PMOS rows)
@@ -150,7 +228,9 @@ proc durac_slope_mirror {} {
     # the PMOS two bits a row: the W10 inverter's far edge within 20 um of the row's well tie
     # over its gate tracks (LU.a)
     for {set k 0} {$k < 7} {incr k 2} {
-        set y [mosrow pmos $x0 $y [lrange $ppcs [expr {5 * $k}] [expr {5 * $k + 9}]] VDD 1.0 1.0 {} * 1]
+        set bits [expr {$k < 6 ? [list $k [expr {$k + 1}]] : [list $k]}]
+        set y [mosrow pmos $x0 $y [lrange $ppcs [expr {5 * $k}] [expr {5 * $k + 9}]] VDD 1.0 1.0 \
+            [SM_drvorder SLOPE $bits VCP] * 1]
     }
     # cascode array (AS, the unit nodes, the cascode gates), then the unit array; groups: the
     # PTAT copy P (64 units) among the CTAT bits 6..2; bits 1 and 0 in the centre pair
@@ -158,10 +238,12 @@ proc durac_slope_mirror {} {
     set cn [list P {AS VCP NP}]
     set un [list P {NP PGP VDD}]
     for {set k 0} {$k < 7} {incr k} {lappend cn $k [list AS CG$k NC$k]; lappend un $k [list NC$k PGC VDD]}
+    set xn {NP}
+    for {set k 0} {$k < 7} {incr k} {lappend xn NC$k}
     lassign $SM_C_RC r c
-    set y [SM_array smc $x0 $y $r $c $SM_CASC_L $pairs $cn {1 0}]
+    set y [SM_array smc $x0 $y $r $c $SM_CASC_L $pairs $cn {1 0} $xn [expr {$::SM_C_GUARD ? "VCP" : ""}]]
     lassign $SM_U_RC r c
-    set y [SM_array smu $x0 $y $r $c $SM_UNIT_L $pairs $un {1 0}]
+    set y [SM_array smu $x0 $y $r $c $SM_UNIT_L $pairs $un {1 0} $xn [expr {$::SM_U_GUARD ? "VCP" : ""}] 1]
     drawbuses $ports
 }
 
@@ -194,7 +276,7 @@ proc durac_level_mirror {} {
     # the sinks of PGL (the second copy cascode), VCL, NB and VBL: those drains follow VDD, lowest
     # over a VDD well strip, then a VSS guard, then NW (held from VSS)
     set y [mosrow nmos $x0 [expr {$y + 2.0}] {{lmn5 2 2 1 PGL VB2 NW} {lmnk 0.75 10 1 VCL ISUM VSS} {lmbn 0.4 10 1 NB ISUM VSS} {lmbs 0.4 10 1 VBL ISUM VSS}} \
-        VSS 2.0 2.0 {PGL VCL NB VBL VSS+g NW VSS} VBL]
+        VSS 2.0 2.0 {VDD+a PGL VCL NB VBL VDD+g VSS+g NW VSS} VDD+g]
     # bit drivers' inverters, four bits a row
     foreach bits {{0 1 2 3} {4 5 6 7}} {
         set pcs {}; set ord {}
@@ -219,18 +301,18 @@ proc durac_level_mirror {} {
         {lmslna 1 0.5 1 SEL_B TEST_EN_T NSL} {lmslnb 1 0.5 1 NSL TEST_SEL1_T VSS} {lmslin 1 0.5 1 SEL SEL_B VSS}
         {lmietb 1 0.5 1 ET_B SEL VSS} {lmiet 1 0.5 1 ET ET_B VSS} {lmiei 1 0.5 1 EI SEL VSS} {lmieib 1 0.5 1 EI_B EI VSS}
         {lmngi 1 0.5 1 GI EI VBL} {lmngt 1 0.5 1 GT ET VBL} {lmioff 0.5 1 1 IOUT ET VSS}}
-    set y [mosrow nmos $x0 [expr {$y + 2.0}] $pcs VSS 1.0 2.0 {VBL GI GT VDD VSS+g IOUT VSS+h} VDD]
+    set y [mosrow nmos $x0 [expr {$y + 2.0}] $pcs VSS 1.0 2.0 {VDD+a VBL GI GT VDD VSS+g IOUT VSS+h} VDD]
     # the MIMs right of the NMOS rows: CF (top ISUM, bottom VSS: over the substrate), CVL and CBL
     # (top VDD, bottom the line, over a VDD well)
     set xc [expr {[SM_right] + 8.0}]
     lassign [mim lmcf $LM_CF_W 4 1 $xc 0.0 ISUM VSS 3.0 0] x1 yc
     lassign [mim lmcvl $LM_CVL_W 1 1 [expr {$xc + 4.0}] [expr {$yc + 8.0}] VDD VCL 3.0 1] x1 yc
-    lassign [mim lmcbl $LM_CBL_W 1 1 [expr {$xc + 4.0}] [expr {$yc + 8.0}] VDD VBL 3.0 1] x1 yc
+    lassign [mim lmcbl $LM_CBL_W 2 1 [expr {$xc + 4.0}] [expr {$yc + 8.0}] VDD VBL 3.0 1] x1 yc
     set y [expr {max($y, $yc + 3.0)}]
     # the common gates: IOUT and ITEST (the inner stripes) lowest over the substrate between VSS
     # guards, then AR over the well; their gates GI, GT between VDD guards
     set y [mosrow pmos $x0 $y {{lmsi 2 0.5 2 AR GI IOUT} {lmst 2 0.5 2 AR GT ITEST}} VDD 1.0 2.0 \
-        {VSS+a IOUT VSS+b ITEST VSS+c AR} AR 1]
+        {VSS+a IOUT VSS+b ITEST VSS+c VDD+d AR VDD+e} VDD+d 1]
     # test decode PMOS, two rows (LU.a)
     set pcs {{lmtep 3 0.5 1 TEST_EN_B TEST_EN VDD} {lmttp 3 0.5 1 TEST_EN_T TEST_EN_B VDD}
         {lmtsp 3 0.5 1 TEST_SEL1_B TEST_SEL1 VDD} {lmtstp 3 0.5 1 TEST_SEL1_T TEST_SEL1_B VDD}
@@ -238,7 +320,9 @@ proc durac_level_mirror {} {
     set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0 {} * 1]
     set pcs {{lmietbp 10 0.5 1 ET_B SEL VDD} {lmietp 1 0.5 1 ET ET_B VDD} {lmieip 1 0.5 1 EI SEL VDD} {lmieibp 1 0.5 1 EI_B EI VDD}
         {lmpgi 1 0.5 1 GI EI_B VBL} {lmugi 1 2 1 GI ET_B VDD} {lmpgt 1 0.5 1 GT ET_B VBL} {lmugt 1 2 1 GT EI_B VDD}}
-    set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0 {} * 1]
+    # the decode's logic lowest, then VDD, and the common gates' gates and their line with a VDD
+    # guard (GI beside EI_B: 7 fF)
+    set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0 {ET_B ET EI EI_B VDD GI VBL GT VDD+t} * 1]
     # bit drivers' PMOS, two bits a row (LU.a, as the slope mirror's)
     foreach bits {{0 1} {2 3} {4 5} {6 7}} {
         set pcs {}
@@ -247,13 +331,13 @@ proc durac_level_mirror {} {
             lappend pcs [list lmip$k 10 0.5 1 ${s}_B $s VDD] [list lmup$k 1 0.5 1 ${s}_U $s VDD] \
                 [list lmtp$k 3 0.5 1 ${s}_T ${s}_U VDD] [list lmpc$k 1 1 1 CG$k ${s}_B VCL] [list lmuc$k 1 2 1 CG$k ${s}_T VDD]
         }
-        set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0 {} * 1]
+        set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0 [SM_drvorder LEVEL $bits VCL] * 1]
     }
     # bias PMOS: VB and VB2 (held from VSS) lowest over the substrate between VSS guards, the rest
     # over the well
     set pcs {{lmpvb0 1 8 16 VB NB VDD} {lmbd1 1 8 8 NB NB VDD} {lmpvb1 1 8 16 VB NB VDD} {lmpv2 1 8 8 VB2 NB VDD}
-        {lmct 1 8 2 NCT VCL VDD} {lmcb 1 2 16 VCL VCL NCT} {lmbd2 0.5 2 1 VBL VBL NB}}
-    set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0 {VSS+a VB VSS+b VB2 VSS+c NB NCT VCL VBL VDD} NB 1]
+        {lmct 1 8 2 NCT VCL VDD} {lmcb 1 2 16 VCL VCL NCT} {lmbd2 0.5 2 1 VBL VBL NB} {lmclp 1 2 1 PGL PGL VCL}}
+    set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0 {VSS+a VB VSS+b VB2 VSS+c VDD+d NB NCT VCL PGL VDD+e VBL VDD} VDD+d 1]
     # cascode array (AR and PGL drains, the unit nodes, VCL and the cascode gates), then the unit
     # array; groups: the diode line D (256 units), the fixed half F (128) among bits 7..2; bits
     # 1 and 0 in the centre pair
@@ -261,10 +345,12 @@ proc durac_level_mirror {} {
     set cn [list D {PGL VCL XL} F {AR VCL NF}]
     set un [list D {XL PGL VDD} F {NF PGL VDD}]
     for {set k 0} {$k < 8} {incr k} {lappend cn $k [list AR CG$k NO$k]; lappend un $k [list NO$k PGL VDD]}
+    set xn {XL NF}
+    for {set k 0} {$k < 8} {incr k} {lappend xn NO$k}
     lassign $LM_C_RC r c
-    set y [SM_array lmc $x0 $y $r $c $LM_CASC_L $pairs $cn {1 0}]
+    set y [SM_array lmc $x0 $y $r $c $LM_CASC_L $pairs $cn {1 0} $xn [expr {$::LM_C_GUARD ? "VCL" : ""}]]
     lassign $LM_U_RC r c
-    set y [SM_array lmu $x0 $y $r $c $LM_UNIT_L $pairs $un {1 0}]
+    set y [SM_array lmu $x0 $y $r $c $LM_UNIT_L $pairs $un {1 0} $xn [expr {$::LM_U_GUARD ? "VCL" : ""}] 1]
     drawbuses $ports
 }
 

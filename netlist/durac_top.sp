@@ -20,16 +20,16 @@ XCW_PGC PGC VSS cap_cmim w=3.65u l=3.65u m=1
 * guard tracks 0.3 um away, no VDD well under: 0.31 fF/um to VSS in Magic's extraction of such a
 * line, 200 um long; to VDD the 3 % of that which the drawn ISUM of the slope mirror keeps, the
 * worst of the drawn ISUM and IOUT nets, 0.3-3 %). Lengths from the drawn cells side by side
-* (durac_slope_mirror 219 x 354 um left of durac_level_mirror 582 x 666 um, bottoms aligned):
-* ISUM from the slope mirror's port (28, 11 um) to the level mirror's (35, 12 um), about 235 um;
-* IOUT from the level mirror's port (34, 110 um) along the gap between the two cells to the
-* macro's bottom edge, about 170 um.
-* 73 fF: 235 um x 0.31 fF/um
-XCW_ISUM_S ISUM VSS cap_cmim w=6.98u l=6.98u m=1
-* 2.2 fF: 3 % of XCW_ISUM_S
-XCW_ISUM_D ISUM VDD cap_cmim w=1.21u l=1.21u m=1
-* 53 fF: 170 um x 0.31 fF/um
-XCW_IOUT_S IOUT VSS cap_cmim w=5.94u l=5.94u m=1
-* 1.6 fF: 3 % of XCW_IOUT_S
-XCW_IOUT_D IOUT VDD cap_cmim w=1.03u l=1.03u m=1
+* (durac_slope_mirror 219 x 419 um left of durac_level_mirror 586 x 801 um, 9 um apart, bottoms
+* aligned): ISUM from the slope mirror's port (2, 13 um) to the level mirror's (3, 12 um), about
+* 229 um; IOUT from the level mirror's port (2, 121 um) along the gap between the two cells to the
+* macro's bottom edge, about 149 um.
+* 71 fF: 229 um x 0.31 fF/um
+XCW_ISUM_S ISUM VSS cap_cmim w=6.88u l=6.88u m=1
+* 2.1 fF: 3 % of XCW_ISUM_S
+XCW_ISUM_D ISUM VDD cap_cmim w=1.19u l=1.19u m=1
+* 46 fF: 149 um x 0.31 fF/um
+XCW_IOUT_S IOUT VSS cap_cmim w=5.55u l=5.55u m=1
+* 1.4 fF: 3 % of XCW_IOUT_S
+XCW_IOUT_D IOUT VDD cap_cmim w=0.96u l=0.96u m=1
 .ends durac_top
