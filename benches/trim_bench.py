@@ -40,11 +40,13 @@ T_POWERUP = 40e-6
 REREAD = 1e-6            # the same codes read in two processes agree within this share (R25)
 RIPPLE_FILE = "ripple_ac.txt"   # written in the run's folder by the ripple step (docs/plots.py)
 # estimated wire loads whose ripple share is printed at 1 and 20 MHz (R4): the instance's cap_cmim C1;
-# the gate lines' routes and, since the mirrors are drawn, the ISUM and IOUT routes between them
-# to VSS (_s) and VDD (_d) (netlist/durac_top.sp)
+# the routes between the drawn leaves (netlist/durac_top.sp): the gate lines' and the ISUM and
+# IOUT routes, each to VDD (_d) and to VSS (_s)
 RIPPLE_CAPS = {
-    "cw_pgp": "xtop.xcw_pgp",
-    "cw_pgc": "xtop.xcw_pgc",
+    "cw_pgp_d": "xtop.xcw_pgp_d",
+    "cw_pgp_s": "xtop.xcw_pgp_s",
+    "cw_pgc_d": "xtop.xcw_pgc_d",
+    "cw_pgc_s": "xtop.xcw_pgc_s",
     "cw_isum_s": "xtop.xcw_isum_s",
     "cw_isum_d": "xtop.xcw_isum_d",
     "cw_iout_s": "xtop.xcw_iout_s",

@@ -27,7 +27,7 @@ set N_RCTAT 26 ;# R_CTAT segments
 set CBYP_W 26.0 ;# bypass MIM, each of XCBP and XCBC is 2 of these (m=2)
 set CBYP_M 2
 # durac_ota, row by row; a piece: name finger-W L fingers drain gate source. A device cut into
-# pieces (MN7 into 19 + 19 + 18 fingers, M1A/M1B into 2 x 1 finger) is one device again after the
+# pieces (MN7 into 22 + 21 + 21 fingers, M1A/M1B into 2 x 1 finger) is one device again after the
 # parallel merge. PMOS rows P0 and P1 sit in the VDD well, P2 (the input pair, A B B A) in the
 # TAIL well, P3 (the bias copy of the other line and the start branch, R28) in the VDD well from
 # its VDD-referred tracks up.
@@ -59,9 +59,9 @@ set OTA_P3 {
     {msw   1 1 1 NB X S3}
 }
 set OTA_N {
-    {{mn7a 1 10 19 N7 NB VSS}}
-    {{mn7b 1 10 19 N7 NB VSS}}
-    {{mn7c 1 10 18 N7 NB VSS}}
+    {{mn7a 1 10 22 N7 NB VSS}}
+    {{mn7b 1 10 21 N7 NB VSS}}
+    {{mn7c 1 10 21 N7 NB VSS}}
     {{mbd0 1 10 4 NB NB mbd_1} {mbd1 1 10 4 mbd_1 NB mbd_2} {mbd2 1 10 4 mbd_2 NB mbd_3} {mbd3 1 10 4 mbd_3 NB VSS} {mcn0 1 10 1 X VBN mcn_1} {mcn1 1 10 1 mcn_1 VBN mcn_2} {mcn2 1 10 1 mcn_2 VBN mcn_3} {mcn3 1 10 1 mcn_3 VBN VSS}}
     {{mnp0 1 10 2 VBP NB mnp_1} {mnp1 1 10 2 mnp_1 NB mnp_2} {mnp2 1 10 2 mnp_2 NB mnp_3} {mnp3 1 10 2 mnp_3 NB VSS} {mnx 1 10 8 XC XC VSS} {ms10 1 10 1 SD VBN ms1_1} {ms11 1 10 1 ms1_1 VBN ms1_2} {ms12 1 10 1 ms1_2 VBN ms1_3} {ms13 1 10 1 ms1_3 VBN VSS}}
     {{mn3a0 1 10 5 FA NB mn3a_1} {mn3b0 1 10 5 FB NB mn3b_1} {mn3a1 1 10 5 mn3a_1 NB mn3a_2} {mn3b1 1 10 5 mn3b_1 NB mn3b_2}}
@@ -71,7 +71,7 @@ set OTA_N {
 set OTA_CN_W 18.0 ;# XCN MIM side
 set N_RZ 5 ;# nulling resistor segments per loop (durac_miller)
 set CCP_W 30.0 ;# PTAT Miller cap side: one MIM
-set CCC_W 95.0 ;# CTAT Miller cap side: drawn as N x N equal MIMs of the same area,
+set CCC_W 77.6 ;# CTAT Miller cap side (9.0 pF): drawn as N x N equal MIMs of the same area,
 set CCC_N [expr {int(ceil($CCC_W / 30.0))}] ;# N the fewest that keep a MIM within the generator's 30 um
 set MILLER_WELL 1.0 ;# the Miller cell's VDD well beyond its drawing
 

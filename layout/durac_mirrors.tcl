@@ -412,13 +412,14 @@ proc durac_slope_mirror {} {
     set y 2.0
     set y [mosrow nmos $x0 $y {{smbn1 1 4 1 NB1 NB1 VSS} {smbn2 1 4 1 VBC NB1 VSS}} VSS 2.0 2.0 \
         {VDD+a VBC VDD+g VSS+g NB1 VSS} VDD+g]
-    # CBC (top VDD, bottom VBC, over a VDD well) right of that row
-    set xc [expr {[SM_right] + 8.0}]
-    lassign [mim smcbc $SM_CBC_W 1 1 $xc 0.0 VDD VBC 3.0 1] xcr ycr
     # bias PMOS: ISUM (the common gate's source stripe, the inner one: the least junction) and
     # NB1 lowest over the substrate between VSS guards, then the lines over the well
     set pcs {{smbu 1 4 4 NB1 PGP VDD} {smbd1 1 4 1 NBM NBM VDD} {smbd2 0.4 4 1 VBC VBC NBM} {smcg 2 1 2 AS VBC ISUM}}
     set y [mosrow pmos $x0 $y $pcs VDD 1.0 2.0 {VSS+a ISUM VSS+b NB1 VSS+c VDD+d AS VBC NBM VDD} VDD+d 1]
+    # CBC (top VDD, bottom VBC, over a VDD well) right of both bias rows, its VDD tie stack clear
+    # of their tracks
+    set xc [expr {[SM_right] + 12.0}]
+    lassign [mim smcbc $SM_CBC_W 1 1 $xc 0.0 VDD VBC 3.0 1] xcr ycr
     set y [expr {max($y, $ycr + 3.0)}]
     # bit drivers: per bit the pass-side and pull-up-side inverters and the second inverter (NMOS
     # row), the NMOS floor (a row of floors), the pass and the pull-up (PMOS rows)
@@ -547,7 +548,7 @@ proc durac_level_mirror {} {
     # bias PMOS: VB and VB2 (held from VSS) lowest over the substrate between VSS guards, the rest
     # over the well
     set pcs {{lmpvb0 1 8 16 VB NB VDD} {lmbd1 1 8 8 NB NB VDD} {lmpvb1 1 8 16 VB NB VDD} {lmpv2 1 8 8 VB2 NB VDD}
-        {lmct 1 8 2 NCT VCL VDD} {lmcb 1 2 16 VCL VCL NCT} {lmbd2 0.5 2 1 VBL VBL NB} {lmclp 1 2 1 PGL PGL VCL}}
+        {lmct 1 8 2 NCT VCL VDD} {lmcb 1 2 16 VCL VCL NCT} {lmbd2 0.5 2 1 VBL VBL NB} {lmclp 1 2 1 PGL PGL VCL} {lmclb 1 2 1 PGL PGL VBL}}
     set y [mosrow pmos $x0 $y $pcs VDD 1.0 1.0 {VSS+a VB VSS+b VB2 VSS+c VDD+d NB NCT VCL PGL VDD+e VBL VDD} VDD+d 1]
     # cascode array (AR and PGL drains, the unit nodes, VCL and the cascode gates), then the unit
     # array; groups: the diode line D (256 units), the fixed half F (128) among bits 7..2; bits

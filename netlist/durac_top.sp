@@ -11,11 +11,17 @@ XSLOPE VDD VSS PGP PGC VCP SLOPE0 SLOPE1 SLOPE2 SLOPE3 SLOPE4 SLOPE5 SLOPE6 ISUM
 XLEVEL VDD VSS ISUM LEVEL0 LEVEL1 LEVEL2 LEVEL3 LEVEL4 LEVEL5 LEVEL6 LEVEL7 TEST_EN TEST_SEL1
 + IOUT ITEST durac_level_mirror
 XTEST  VDD VSS PGP PGC VCP TEST_EN TEST_SEL0 TEST_SEL1 ITEST durac_test_sense
-* Wire loads of the gate lines across the macro: estimates, until drawn (about 200 um of
-* minimum-width metal each, ~0.1 fF/um, taken to VSS: the side that spoils the lines' VDD tracking),
-* as kit MIM caps of 20 fF (3.65 um square at 1.5 fF/um2).
-XCW_PGP PGP VSS cap_cmim w=3.65u l=3.65u m=1
-XCW_PGC PGC VSS cap_cmim w=3.65u l=3.65u m=1
+* Routes of the gate lines from the generator to the slope mirror, test sense, cascode bias and
+* start-up, shielded to VDD as the drawn leaves' lines are (R35: metal2 between VDD guard tracks
+* over a VDD well): about 200 um each at the 0.31 fF/um of such a line in Magic's extraction, to
+* VDD; to VSS 3 % of that (the drawn leaves keep 0.6-1.3 % of PGP's and PGC's capacitance to VSS:
+* slope mirror 2.5 of 326 fF, test sense 3.0 of 261 fF on PGP).
+* 62 fF: 200 um x 0.31 fF/um
+XCW_PGP_D PGP VDD cap_cmim w=6.43u l=6.43u m=1
+XCW_PGC_D PGC VDD cap_cmim w=6.43u l=6.43u m=1
+* 1.9 fF: 3 % of the above
+XCW_PGP_S PGP VSS cap_cmim w=1.13u l=1.13u m=1
+XCW_PGC_S PGC VSS cap_cmim w=1.13u l=1.13u m=1
 * Routes between the drawn mirrors, shielded to VSS as they will be drawn (metal2 between VSS
 * guard tracks 0.3 um away, no VDD well under: 0.31 fF/um to VSS in Magic's extraction of such a
 * line, 200 um long; to VDD the 3 % of that which the drawn ISUM of the slope mirror keeps, the

@@ -350,3 +350,67 @@ landing.
    Attempt 1 at the stretch (bigger bypass of the level mirror's lines, VCL 96 fF -> 0.38 pF and
    VBL 0.49 -> 1.0 pF): psr_20mhz 3.66, 4.26, 3.04 %/V at tt, slow_cold, fast_hot (schematic
    leaves), psr_1mhz 1.80, 2.12, 0.90, tempco, line and output at 27 C unchanged.
+45. **With the test pins' pull-downs, the first point of a `dc temp` sweep failed Newton** (trim
+   bench at slow_cold, pins bench at slow_cold and fast_hot; right after an operating point at the
+   same temperature had converged). An NMOS held off on TEST_EN was enough to set it off, and itl2
+   200 did not help: the power-up left values about 1e-10 V on the pin nodes, which the next deck
+   took as .nodeset. Fix (benches/fixture.py, quiet_nodesets): a nodeset value under 1 uV in
+   magnitude is written as 0 (numbers only: the op bench's named nodes are expressions of the
+   supply, which a first cut of the floor tried to read as numbers and refused).
+46. **A cold operating point right after a cold power-up fails Newton** (pins bench, -40 C, with
+   or without the pull-downs). Fix in the bench: the open-pin and driven power-ups are read at
+   their 100 us ends, not by a following operating point.
+47. **OTA bias from the other loop's line (R28): the start mirror multiplied leakage** (op bench,
+   tt): with the VBN start branch mirrored 1:8 into the OTA's bias diode, the leakage past its
+   open switch (and the deck's rshunt current) reached the diode eight-fold, 6.7 nA in the live
+   state. Fix: a 1:1 start mirror, then (item 48) the switch moved.
+48. **OTA start branch: a floating node, no Newton below -22 C** (trim bench, tt, extracted core):
+   with the start switch inside the start mirror's diode branch, the diode node floated on leakage
+   in the live state, and the `dc temp` sweep failed at -23 C. Fix (durac_ota): the switch between
+   the start copy and the bias diode NB; the start mirror's diode always carries one VBN unit.
+49. **The line budget of 0.4 mV/V cannot set the OTA's second-stage current** (trim bench ripple
+   step, scratch decks): a line's ripple is an input term (about 2 mV/V) that does not depend on
+   the second stage plus a 1/gm6 term of opposite phase; neither the old OTA (0.61/0.50 mV/V at
+   tt) nor the new one meets 0.4 mV/V. The second stage was sized on psr_1mhz at slow_cold instead
+   (schematic leaves, extracted core): 2.97 %/V with 40 fingers, 2.66 with 56, 2.55 with 64; 56
+   kept (idd 77.0 uA at tt against 69.6 with 40).
+50. **Slower settling at slow_cold after the OTA bias repair** (start-up bench, 26.0 us against
+   9.3 us before; limit 30 us): the CTAT OTA is biased from I_P, lowest at -40 C, and slews its
+   13.5 pF Miller cap on about 150 nA of tail.
+51. **The drawn mirrors' 1 MHz ripple was 6.41 %/V** (trim bench, both mirrors extracted, tt;
+   5.84 slow_cold, 4.65 fast_hot; limit 3). The bits' unit-to-cascode tracks ran side by side
+   (0.6-1.25 pF between bits; a bit that is on follows the cascode line, one that is off sits at
+   VDD), so VCL's ripple against VDD (20 mV/V) drove that coupling into the output; NB had 77 fF
+   to VSS from a VSS guard beside it, and the lines sat beside pass-gate tracks. Three recorded
+   attempts: (1) guard tracks on each array's cascode gate line between the unit-to-cascode
+   tracks, lines away from VSS guards and logic tracks: 3.29 %/V at tt, 2.34 fast_hot (slow_cold
+   stopped: item 52); (2) metal1 flags under the unit gates' ends (item 53) and a start-up clamp
+   on VCL: 2.54, 2.85, 1.72; (3) a VDD guard between the PGL and VBL tracks, CBL 1.0 -> 2.0 pF:
+   2.33, 2.60, 1.62 %/V (psr_20mhz 3.13, 3.44, 2.59), the old OTA and the other leaves schematic.
+   With the repaired OTA and every leaf drawn the slow_cold figure was 3.20 %/V; see item 54.
+52. **The level mirror's cascode line slewed too slowly in the power-up** (trim bench, slow_cold,
+   attempt 1 of item 51): the guard tracks put about 20 pF on VCL, and its ISUM/16 sink slews it
+   at about 0.02 V/us; by 40 us PGL had collapsed and IOUT reached 20 uA. Fix (durac_level_mirror):
+   MCLP, a W1 L2 PMOS diode from VCL into PGL, off by a threshold and more in the live state, no
+   static current; IOUT settled at 27 us in the same deck.
+53. **Magic gives each hv PMOS gate end's fringe to the substrate even over a VDD well**: about
+   0.08 fF a W1 L8 gate, growing with L, 52 fF on PGL in all (about 2 %/V of ripple). Partly
+   mended by metal1 flags under the gate ends (30 fF). Sign-off judges this extraction.
+54. **Every leaf drawn, the slow_cold ripple at 3.20 %/V** (trim bench, slow_cold, all eight leaves
+   extracted: the repaired OTA of item 49 with the mirrors of item 51): VCP rippled 24 mV/V and
+   VBC 20 mV/V against VDD (the drawn slope mirror hangs 3.6 pF of guard tracks and array nodes on
+   VCP, against a 0.49 pF bypass), and the gate lines' route estimates in durac_top were still the
+   undrawn plan's 20 fF to VSS each (0.11 and 0.30 %/V of share). Fix: the gate lines' routes
+   estimated as they are drawn, shielded to VDD (R35: 62 fF to VDD and 1.9 fF to VSS each, the
+   ratio the drawn leaves keep), and CV (VCP to VDD, cascode bias) and CBC (VBC to VDD, slope
+   mirror) 0.49 -> 2.0 pF each.
+55. **Layout faults met while drawing the five leaves** (DRC or LVS of signoff): a W10 driver more
+   than 20 um from its well tie under 25-28 gate tracks (LU.a; two PMOS rows of drivers); CF as
+   2 x 2 MIMs gave a 55 um metal5 plate (Slt.c.M5; four MIMs in a row); a well strip 0.3 um from the
+   tie of the row below (NW.f1); MIMs placed over the buses when Magic's box values were read as
+   internal units (M4.b and an LVS short); the start-up's small MIMs side by side, one's metal5
+   lead through another's plate (a VDD-VSS short; one column); the bypass caps' plates swapped
+   against the schematic (LVS); CBC grown to two MIMs over the row beside it, its VDD tie stack on
+   a VSS guard track (a VDD-VSS short; placed right of both bias rows), and as 1 x 2 at the cell's
+   bottom edge Magic placed the second MIM on the first ('would end up on top of an identical
+   copy'; drawn 2 x 1).
