@@ -396,14 +396,27 @@ landing.
 53. **Magic gives each hv PMOS gate end's fringe to the substrate even over a VDD well**: about
    0.08 fF a W1 L8 gate, growing with L, 52 fF on PGL in all (about 2 %/V of ripple). Partly
    mended by metal1 flags under the gate ends (30 fF). Sign-off judges this extraction.
-54. **Every leaf drawn, the slow_cold ripple at 3.20 %/V** (trim bench, slow_cold, all eight leaves
-   extracted: the repaired OTA of item 49 with the mirrors of item 51): VCP rippled 24 mV/V and
-   VBC 20 mV/V against VDD (the drawn slope mirror hangs 3.6 pF of guard tracks and array nodes on
-   VCP, against a 0.49 pF bypass), and the gate lines' route estimates in durac_top were still the
-   undrawn plan's 20 fF to VSS each (0.11 and 0.30 %/V of share). Fix: the gate lines' routes
-   estimated as they are drawn, shielded to VDD (R35: 62 fF to VDD and 1.9 fF to VSS each, the
-   ratio the drawn leaves keep), and CV (VCP to VDD, cascode bias) and CBC (VBC to VDD, slope
-   mirror) 0.49 -> 2.0 pF each.
+54. **Every leaf drawn: the slow_cold ripple at 3.20 %/V and the slow_cold power-up at 33 us**
+   (trim and start-up benches, slow_cold, all eight leaves extracted: the repaired OTA of item 49
+   with the mirrors of item 51; limits 3 %/V and 30 us). The gate lines' route estimates in
+   durac_top were still the undrawn plan's 20 fF to VSS each (0.11 and 0.30 %/V of share); VCP
+   rippled 24 mV/V and VBC 20 mV/V against VDD. Attempts, each a bench run at slow_cold: (1) the
+   gate lines' routes estimated as drawn, shielded to VDD (R35: 62 fF to VDD and 1.9 fF to VSS
+   each, the ratio the drawn leaves keep), CV (VCP to VDD) and CBC (VBC to VDD) 0.49 -> 2.0 pF:
+   psr_1mhz 2.99 %/V, but the power-up took 33.4 us: CBC's 250 nA sink held VBC, and so ISUM, off
+   until 24 us, and VBL's 2 pF bypass on its ISUM/32 sink held the output steering (MSI) off until
+   about 35 us; (2) CBC back to 0.49 pF, a start-up clamp on VBL (MCLB, as MCLP on VCL), and the
+   OTA's tail and fold sinks doubled for the CTAT loop's slew: settle 32.9 us, psr 3.23 %/V, and
+   the PTAT OTA's systematic offset reached 1.16 mV at fast_hot, 105 C (the loads' current rose
+   from 3 to 5 units): the OTA change was taken back; (3) without it: settle 29.4 us, psr 3.07 %/V.
+   What-if runs on edited extracted views (bench runs, slow_cold): CV back to 0.49 pF 2.86 %/V; a
+   4.3x larger CVL 3.06; 2.5 fF more from ISUM to VDD 3.15; CBL halved 3.05; CBC halved 2.95; the
+   OTA's second stage 64 fingers -0.08 %/V; Cc_C 13.5 -> 9.0 pF +0.09 %/V and the power-up
+   29.4 -> 24.2 us (the CTAT OTA, biased from I_P since R28, slews Cc_C at Itail/Cc, 7-10 mV/us at
+   -40 C), pm_ctat 89.3 degrees at slow_cold, -40 C. Kept: the routes as drawn, CV and CBC at
+   0.49 pF, MCLB, the second stage at 64 fingers, Cc_C 9.0 pF: psr_1mhz 2.86, 2.51, 1.89 %/V at
+   slow_cold, tt, fast_hot; settle 24.0 us at slow_cold; idd 80.9 uA at tt and 88.5 at fast_hot
+   (what-if runs; the sign-off run's figures are in the README).
 55. **Layout faults met while drawing the five leaves** (DRC or LVS of signoff): a W10 driver more
    than 20 um from its well tie under 25-28 gate tracks (LU.a; two PMOS rows of drivers); CF as
    2 x 2 MIMs gave a 55 um metal5 plate (Slt.c.M5; four MIMs in a row); a well strip 0.3 um from the
