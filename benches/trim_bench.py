@@ -106,7 +106,7 @@ RIPPLE_LINES = {
     "vbl": ("xtop.xlevel.vbl", "vdd"),
     "vb": ("xtop.xlevel.vb", None),
 }
-RIPPLE_F = {"": "1meg", "_20mhz": "20meg"}   # figure suffix: frequency of a share
+RIPPLE_F = {"": "1meg", "_20mhz": "20meg"}   # the shares' figure suffixes and their frequencies
 
 
 def ripple():
@@ -124,12 +124,12 @@ def ripple():
             body += [f"let vsg_{name}{sfx} = mag(v({node})[{k}]{against})", f"print vsg_{name}{sfx}"]
     # the datasheet's ripple curve: |i_ac| per volt of VDD from 1 kHz to 100 MHz (docs/plots.py)
     body += ["ac dec 10 1k 100meg", "let ripple_a_per_v = mag(i(vload))", f"wrdata {RIPPLE_FILE} ripple_a_per_v"]
-    # each wire estimate removed in turn (ngspice's `ac lin 2` gives one point: one run a frequency)
+    # each wire estimate removed in turn, one ac run each whose first and last points are 1 and
+    # 20 MHz (as the total's)
     for name, inst in RIPPLE_CAPS.items():
-        body += [f"alter @c.{inst}.c1[w]=1e-3"]
-        for sfx, f in RIPPLE_F.items():
-            body += [f"ac lin 1 {f} {f}",
-                     f"let re_{name}{sfx} = real(i(vload))", f"let im_{name}{sfx} = imag(i(vload))",
+        body += [f"alter @c.{inst}.c1[w]=1e-3", "ac lin 20 1meg 20meg"]
+        for sfx, k in (("", 0), ("_20mhz", 19)):
+            body += [f"let re_{name}{sfx} = real(i(vload)[{k}])", f"let im_{name}{sfx} = imag(i(vload)[{k}])",
                      f"print re_{name}{sfx}", f"print im_{name}{sfx}"]
     return body
 

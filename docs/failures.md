@@ -427,3 +427,18 @@ landing.
    a VSS guard track (a VDD-VSS short; placed right of both bias rows), and as 1 x 2 at the cell's
    bottom edge Magic placed the second MIM on the first ('would end up on top of an identical
    copy'; drawn 2 x 1).
+56. **The slope mirror's DNL over the 20 mismatch samples: 0.740 LSB** (mirror bench, tt, 20
+   samples, the sign-off run of the drawn macro; row slope_dnl_mismatch, 0.5 LSB; two samples
+   over): the CTAT bit groups are unit fingers W1 L4 with one mismatch draw a group, and the
+   major carry (bit 6 against bits 0-5) carries about 0.6 LSB of sigma (design review R31). The
+   level mirror's, 1 LSB allowed (the level step reads the codes either side), holds. Not mended
+   at this landing: halving the units' sigma needs four times their area, a redraw of the slope
+   array. The slope code's step error reaches the trimmed output through the tempco, which holds
+   in every sample.
+57. **The planted slope fault could not be drawn** (sign-off run of the drawn macro): the fault of
+   the model's landing (bit 3 with 7 units in the schematic alone) no longer matches the drawn and
+   extracted slope mirror, and SLOPE3 and SLOPE4 crossed in durac_top instead left the mirror
+   bench's code-change .nodeset lines on the wrong cascode gates, so Newton failed at code 8 and
+   the row gave no value (the bench refused the step, as it must). The planted circuit fault is
+   now the slope mirror's gate lines crossed in durac_top (PGC on its PGP port): tempco 3.62 %
+   at tt (bench run), which moves the model's slope coefficients (measured against I_C).
