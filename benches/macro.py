@@ -112,10 +112,10 @@ class Macro:
         return fixture.top_deck(title, self.header, self.netlist, codes, body, supply=supply, tester=tester,
                                 nodesets=sets, parents=parents or self.parents, options=options)
 
-    def _run(self, name, deck):
+    def _run(self, name, deck, timeout=600):
         self.n += 1
         name = f"s{self.n:02d}_{name}"
-        figs, log, sec = steps.run(self.folder, name, deck)
+        figs, log, sec = steps.run(self.folder, name, deck, timeout=timeout)
         self.seconds += sec
         self.log(f"# step {name}: {sec:.1f} s")
         return name, figs
@@ -175,8 +175,10 @@ class Macro:
         # KLU: with the default sparse solver the ordering chosen at this deck's first (all-zero)
         # matrix filled it 12 times over for some codes and the transient stopped (docs/failures.md,
         # item 41); a power-up carries no .nodeset, which KLU cannot place on every node
+        # the time allowed grows with the time simulated: 600 s for the plan's 100 us run
+        allowed = 600 * max(1.0, t_stop / 100e-6)
         name, figs = self._run("powerup", self._deck("Durac power-up from zero", codes, body, supply, tester,
-                                                     nodeset=False, options=[".option klu"]))
+                                                     nodeset=False, options=[".option klu"]), timeout=allowed)
         table = steps.read_table(self._path(name, "wave"))
         t = table[next(iter(table))]
         if abs(t[-1] - t_stop) > 1e-3 * t_stop:

@@ -20,62 +20,64 @@ trim the output is to hold ±1.5 % from -40 to 105 C while the supply ripples.
  │  1:8, R_PTAT, npn,│   (TEST_EN, TEST_SEL1..0)          ISUM x (128+LEVEL)/256, 8 bit
  │  R_CTAT (cascoded)│   cascode_bias ─► VCP                      ─► IOUT ─► 2 pF route
  │ durac_ota ─► PGC ┼┘                                                    + hv NMOS diode
- │ durac_startup ─► VBN (the OTAs' supply-fed bias), kicks PGP/PGC/VCP while dead
+ │ durac_startup ─► VBN (start bias), kicks PGP/PGC/VCP while dead; each OTA biased from the other line
  └──────────────────┘
                 VSS ─────────────────────────────────────────────────────────────────────
 ```
 
 ## Results
 
-Figures from the sign-off runs of commit 84c0496 (`signoff run signoff/durac.toml`, spec 670 s
-and its two planted faults 70 s; `signoff run signoff/durac_core.toml`, both run by `make check`,
-12.5 min on 8 cores). docs/datasheet.md gives them by view (model, schematic, extracted) with the
-untrimmed spread beside the trimmed one. Every bench simulates the drawn core (durac_cores, durac_ota, durac_miller) as its
-extracted view (`make extracted`: signoff's extraction with the schematic's selft=0 on each
-npn13G2, fingers merged) and the five undrawn leaves as schematics; signoff's table calls a row
-"met on the schematic" while any leaf is undrawn. Each trimmed figure comes from the whole macro
-trimmed by its own procedure on ITEST readings. Worst of the runs named; signoff/pending lists
-every row not met, with its reason.
+Figures from the sign-off run of this landing (`.ci/run` on a clean clone: `make check`, which runs
+`signoff run` on signoff/durac.toml, signoff/durac_core.toml and signoff/durac_mirrors.toml side
+by side). Every leaf is drawn (layout/durac_core.tcl, layout/durac_mirrors.tcl), passes DRC and
+LVS, and every bench simulates all eight leaves as their extracted views (`make extracted`); the
+routes between leaves in durac_top are estimates, to both rails as they will be drawn.
+docs/datasheet.md gives them by corner with the untrimmed spread beside the trimmed one. Each
+trimmed figure comes from the whole macro trimmed by its own procedure on ITEST readings. Worst of
+the runs named; signoff/pending lists every row not met, with its reason.
 
-| figure | limit | value (worst) | run, view |
+| figure | limit | value (worst) | run |
 |---|---|---|---|
-| function_tt: trimmed output at 27 C, tt | ±0.5 % | -0.196 % (slope 78, level 93) | trim bench, tt |
-| iout_27c, three corners | ±0.5 % | -0.196 % (tt); slow_cold +0.010 %, fast_hot -0.160 % | trim bench |
-| iout_27c_mismatch, 20 samples each trimmed | ±0.5 % | +0.180 % (sample 3); -0.173..+0.180 % | trim bench, tt mismatch |
-| tempco, -40..105 C | 1.0 % | 0.360 % (fast_hot); tt 0.350, slow_cold 0.356 | trim bench |
-| tempco_mismatch | 1.0 % | 0.535 % (sample 5); 0.294..0.535 % | trim bench, tt mismatch |
-| line_reg, 3.0..3.6 V | 0.5 % | 0.209 % (fast_hot); tt 0.057, slow_cold 0.022 | trim bench |
-| psr_1mhz | 3 %/V | 2.16 %/V (slow_cold); tt 1.84, fast_hot 0.89 | trim bench |
-| psr_20mhz (stretch) | 3 %/V | 4.59 %/V (slow_cold); tt 3.97, fast_hot 3.38; missed | trim bench |
-| pm_ptat, pm_ctat at -40 and 105 C | 55 deg | PTAT 80.0-82.9, CTAT 91.7-107.8 deg over the four runs measured; tt and slow_cold at 105 C not measured (kit model, open) | loop bench |
-| core_loops (durac_core.toml) | 55 deg | pm_min 80.0 deg (fast_hot, -40 C) over the four runs measured; tt and slow_cold at 105 C not measured (open) | loop bench (`signoff run signoff/durac_core.toml`) |
-| DRC, LVS of the drawn core | 0 errors, match | 0 errors, match for all three cells | durac_core.toml |
-| settle after a 10 us ramp | 30 us | 10.43 us (fast_hot); tt 9.17, slow_cold 9.27 | start-up bench, trimmed codes |
-| startup_level | ±2.0 % | -0.66 % (fast_hot); tt -0.20, slow_cold -0.28 | start-up bench |
-| idd, trimmed, test off, tt | 90 uA | 81.9 uA | start-up bench, tt |
-| pin_switch_slope, _level, _test | 0.35..0.65 VDD | SLOPE0 and LEVEL0 0.557-0.615, TEST_EN 0.471-0.498 | pins bench, three corners |
-| op_balance: OTA input differences | 1 mV | 0.49 mV (fast_hot) | op bench |
-| start-up injection in the live state | 1 nA | 0.045 nA (fast_hot, 105 C); not printed at 105 C at tt and slow_cold (open) | op bench |
-| OTA gain, fold current | 80 dB, 20 nA | 91.4 dB, 52.7 nA | ota deck |
-| untrimmed output at 27 C | — | tt +2.28 %, slow_cold -6.42 %, fast_hot +13.08 %; samples -2.12..+6.80 % | trim bench |
-| untrimmed deviation over -40..105 C | — | tt 1.96 %, slow_cold 2.05 %, fast_hot 1.90 %; samples 1.20..2.77 % | trim bench |
-| codes (slope, level) | — | tt 78, 93; slow_cold 79, 112; fast_hot 78, 72; samples 71..87, 71..117 | trim bench |
-| core area (durac_cores + 2 x durac_ota + durac_miller) | — | 117,971 um2 (37,001 + 2 x 30,180 + 20,610) | durac_core.toml |
-| model_agree: model against transistors, trimmed output over -40..105 C | 0.4 % | 0.0050 % (model codes 78, 93, as the transistors') | model bench, tt |
-| model_yield (stretch): 200 model samples trimmed, inside ±1.5 % over -40..105 C at 3.0-3.6 V | 99 % | 100 %; worst 0.70 % | model bench, tt (block mismatch from 12 seeded runs) |
-| slope_dnl, level_dnl: mirrors' DNL from their bit weights | 0.5 LSB | 4.4e-5 LSB (slope, slow_cold), 3.7e-5 LSB (level, fast_hot) | mirror bench |
+| function_tt: trimmed output at 27 C, tt | ±0.5 % | -0.199 % (slope 78, level 93) | trim bench, tt |
+| iout_27c, three corners | ±0.5 % | -0.199 % (tt); slow_cold +0.007 %, fast_hot +0.004 % | trim bench |
+| iout_27c_mismatch, 20 samples each trimmed | ±0.5 % | -0.265 % (sample 20); -0.265..+0.185 % | trim bench, tt mismatch |
+| tempco, -40..105 C | 1.0 % | 0.382 % (fast_hot); tt 0.344, slow_cold 0.351 | trim bench |
+| tempco_mismatch | 1.0 % | 0.417 % (sample 14); 0.316..0.417 % | trim bench |
+| line_reg, 3.0..3.6 V | 0.5 % | 0.156 % (fast_hot); tt 0.041, slow_cold 0.011 | trim bench |
+| psr_1mhz | 3 %/V | 2.88 %/V (slow_cold); tt 2.51, fast_hot 1.90 | trim bench |
+| mirrors_ripple (durac_mirrors.toml): psr_1mhz with the five leaves drawn | 3 %/V | 2.88 %/V (slow_cold); tt 2.51, fast_hot 1.90 | trim bench |
+| psr_20mhz (stretch) | 3 %/V | 3.44 %/V (slow_cold); tt 3.13, fast_hot 2.58; missed | trim bench |
+| pm_ptat, pm_ctat at -40 and 105 C | 55 deg | PTAT 79.7-83.4, CTAT 84.8-90.5 deg over the six runs | loop bench |
+| core_loops (durac_core.toml) | 55 deg | pm_min 79.7 deg (fast_hot, -40 C) | loop bench |
+| settle after a 10 us ramp | 30 us | 23.96 us (slow_cold); tt 17.08, fast_hot 14.56 | start-up bench, trimmed codes |
+| startup_level | ±2.0 % | -0.38 % (fast_hot); tt -0.20, slow_cold -0.30 | start-up bench |
+| idd, trimmed, test off, tt | 90 uA | 80.7 uA | start-up bench, tt |
+| idd_supply: idd at 3.0 / 3.3 / 3.6 V, corner temperature | 90 uA | fast_hot 88.1 / 88.3 / 88.5; tt 80.6 / 80.7 / 80.9; slow_cold 70.8 / 71.0 / 71.2 uA | trim bench |
+| pin_switch_slope, _level, _test | 0.35..0.65 VDD | SLOPE0 and LEVEL0 0.557-0.616, TEST_EN 0.472-0.498 | pins bench |
+| test_pins_open: IOUT, test pins open against driven low | ±0.01 % | 1.3e-4 % (slow_cold); pull-downs 0.14-0.28 uA a pin at 3.6 V | pins bench |
+| op_full, op_balance, op_startup_off at -40, 27, 105 C | Newton; 1 mV; 1 nA | Newton at all nine; 0.50 mV (fast_hot, 105 C); 0.043 nA (fast_hot, 105 C) | op bench |
+| op_newton: named nodes alone | Newton | fails at all nine (open, pending) | op bench |
+| OTA gain, fold current | 80 dB, 20 nA | 90.0 dB, 44.9 nA | ota deck |
+| slope_dnl, level_dnl | 0.5 LSB | 3.5e-4, 4.0e-5 LSB | mirror bench |
+| slope_dnl_mismatch, level_dnl_mismatch, 20 samples | 0.5, 1 LSB | slope 0.740 LSB (sample 10; 2 of 20 over: open, pending), level 0.541 LSB | mirror bench, tt mismatch |
+| model_agree | 0.4 % | 0.0048 % (model codes 78, 93, as the transistors') | model bench, tt |
+| model_yield (stretch): 200 model samples on 12 block-mismatch patterns | 99 % | 100 %; worst 0.73 % | model bench, tt |
+| DRC, LVS of the eight leaves | 0 errors, match | 0 errors, match for each | all three configurations |
+| untrimmed output at 27 C | — | tt +2.28 %, slow_cold -6.43 %, fast_hot +13.08 % | trim bench |
+| codes (slope, level) | — | tt 78, 93; slow_cold 79, 112; fast_hot 77, 74 | trim bench |
 
-The trim bench takes 70 s at tt on one core of an otherwise idle machine (24 ngspice processes;
-bench run outside signoff); the model bench 252 s at tt with its twelve mismatch runs four at a
-time (4.3 min wall, 11.4 min of processor time; `signoff sim signoff/durac.toml model --corner tt`
-on 84c0496). The later bench, with one model process a step where 84c0496 ran two and the
-untrimmed sweep taken once, gave the same figures, model card and samples in 306 s by the same
-command (the 54 s between the two runs is not traced). The planted faults:
-ota_inputs_swapped (fails op_balance), slope_bit3_seven_units (bit 3 of the slope mirror drawn
-with 7 units: slope_dnl reads 1.016 LSB and the model's sw3 moves from 8/64 to 7/64) and, in
-durac_core.toml, layout_q2_emitter_open (fails LVS). Runs at the crossings (ss at -40 C and 3.6 V, ff at 105 C and 3.0 V)
-are in docs/crossings.md. `make check` took 12.5 min on 8 cores at this landing; `.ci/run` adds the
-installs and the build of a clean clone to it.
+Areas (signoff's LVS figures, um2): durac_cores 37,001; durac_ota 40,435 (two of them);
+durac_miller 14,846; durac_startup 28,262; durac_cascode_bias 6,822; durac_slope_mirror 91,730;
+durac_level_mirror 473,970; durac_test_sense 37,420. Core (cores + 2 x OTA + Miller) 132,717;
+the five leaves around it (mirrors_area_um2) 638,210; all eight leaves 770,927 um2.
+docs/layout.png shows the eight leaves (`make picture`).
+
+The planted faults: ota_inputs_swapped (fails op_balance) and slope_lines_crossed (the slope
+mirror's gate lines crossed in durac_top: fails tempco, and moves the model's slope
+coefficients) in durac.toml; layout_q2_emitter_open (fails LVS) in durac_core.toml. The trim
+bench takes about 108 s at tt on one core (bench run with four other simulations beside it; 117 s
+before the ripple shares were taken from one ac run a cap); the start-up at the crossings and on
+a 1 ms supply ramp are in docs/crossings.md and the datasheet.
 
 ## Pins (durac_top)
 
@@ -86,11 +88,11 @@ installs and the build of a clean clone to it.
 | ITEST | out | tester pin, held at 1.0 V through 1 kOhm; open while TEST_EN=0 |
 | SLOPE6..SLOPE0 | in | CTAT share = SLOPE/64 (0..1.98); static 3.3 V CMOS, each into a VDD/VSS inverter pair |
 | LEVEL7..LEVEL0 | in | gain = (128+LEVEL)/256 (0.5..1.496); static 3.3 V CMOS |
-| TEST_EN, TEST_SEL1, TEST_SEL0 | in | TEST_EN=1: TEST_SEL=00 a copy of I_PTAT, 01 a copy of I_CTAT, 1x the output array steered from IOUT to ITEST |
+| TEST_EN, TEST_SEL1, TEST_SEL0 | in | TEST_EN=1: TEST_SEL=00 a copy of I_PTAT, 01 a copy of I_CTAT, 1x the output array steered from IOUT to ITEST; each pulled down inside the macro (0.14-0.28 uA at 3.6 V), so they may be left open; the code pins must be driven |
 
 ## The two commands
 
-    make demo     # the main job: netlists, the drawn core's layout and extracted view, then the trim bench at tt (codes and figures)
+    make demo     # the main job: netlists, the eight leaves' layouts and extracted views, then the trim bench at tt (codes and figures)
     make check    # the tests: pytest, `signoff run` on every configuration in signoff/, then signoff/pending
 
 Both install the pinned Python packages they import (numpy, scipy, pytest, klayout, matplotlib) and build the

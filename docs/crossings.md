@@ -2,12 +2,32 @@
 
 The crossings put the process and the supply at opposite ends, with the resistors and capacitors
 at the extreme opposite to the transistors: **ss_cross** (ss, 3.6 V, -40 C, res and cap bcs, hbt
-wcs) and **ff_cross** (ff, 3.0 V, 105 C, res and cap wcs, hbt bcs). These runs are outside CI: the
-project's benches run through a header of the crossing's models, with the drawn core extracted
-(durac_cores, durac_ota, durac_miller from `make extracted`) and the other five leaves as
-schematics, on the commit that added the start-up's sense-node caps (docs/failures.md, item 42).
+wcs) and **ff_cross** (ff, 3.0 V, 105 C, res and cap wcs, hbt bcs). These runs are outside CI:
+`signoff sim benches/crossings.toml BENCH --corner ss_cross` (or ff_cross), the project's
+benches through the crossing's header, with every leaf drawn and extracted (`make extracted`).
 The trim bench trims at 3.3 V as at every corner; line, ripple, loops, pins and start-up use the
 crossing's supply and temperature.
+
+## The drawn macro (every leaf extracted)
+
+Start-up bench, trimmed codes, on the commit that closed the drawn macro (the circuit of its
+sign-off run):
+
+| figure | ss_cross | ff_cross | limit |
+|---|---|---|---|
+| slope, level codes | 81, 65 | 76, 121 | within 1..126, 0..255 |
+| settle_us after the 10 us ramp | 18.66 | 18.10 | 30 |
+| iout_end_err_pct | -0.214 % | -0.386 % | ±2 % |
+| idd_ua (trimmed, less IOUT) | 87.25 | 72.83 | 90 |
+| untrimmed power-up: output error, settle | +14.53 %, 18.93 us | -7.61 %, 18.34 us | — |
+
+The other benches were not rerun at the crossings on the drawn macro. With the repaired OTA
+(design review R28) and the other five leaves as schematics, the trim bench gave psr_1mhz 2.30
+(ss_cross) and 1.59 (ff_cross) %/V and idd 82.8-83.2 and 70.4-70.7 uA over 3.0-3.6 V (runs on the
+repair's own branch before the mirrors were drawn: ff_cross through the bench, ss_cross through a
+scratch copy of the benches without the npn13G2 marks at -40 C, docs/failures.md item 43).
+
+## The model's landing (drawn core, other leaves schematic)
 
 | bench | figure | ss_cross | ff_cross | limit |
 |---|---|---|---|---|

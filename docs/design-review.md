@@ -1,8 +1,11 @@
 # Durac: design review table
 
 The findings of the design reviews ("Durac: design review of the plan": R1-R12 on the plan,
-R13-R21 on the first circuit, R22-R26 on its repairs) and the case of a second review of the plan
-(S1), each with the test or run that answers it in this project and its result at this landing.
+R13-R21 on the first circuit, R22-R26 on its repairs, R27-R31 on the signed-off macro, R35 on the
+plan of the drawn macro) and the case of a second review of the plan (S1), each with the test or
+run that answers it in this project and its result. Rows R1-R26 and S1 give their result at the
+landing of the model; rows R27-R31 and R35 at the landing of the drawn macro, from its sign-off
+run (`make check` in .ci/run on a clean clone: every leaf drawn and extracted).
 "Open" means that the test or run exists and does not pass yet, or has not been run; the reason
 is given. Unless a row says otherwise, figures come from the sign-off run of this landing
 (`signoff run signoff/durac.toml`, report in build/signoff/durac/), with the drawn core
@@ -38,4 +41,10 @@ landing.
 | R24 fold rule met by the failing OTA | see R17 | met |
 | R25 trim bench over its 2-minute budget | one process a step, the temperature grid by `dc temp` inside a step; the bench prints its time | met: 70 s at tt on one core (bench run, extracted core); reread_ppm 0.04-0.05, one mismatch draw in two processes |
 | R26 a PMOS pass cannot pass a VSS-referred VCP | VDD-referred lines; the pins bench prints each cascode gate's on and off levels | pass overdrive 0.55-1.70 V at the corner ends (mirror decks outside signoff); pins bench: each switched gate at its line 3 us after the pin reaches VDD at tt and fast_hot, within 17 mV (SLOPE0) and 74 mV (TEST_EN) at slow_cold, where the pass has the least overdrive |
+| R27 the hot end parked as a kit limit | every deck that solves at 60 C or more marks each npn13G2 of durac_cores off in .control before its first operating point (benches/fixture.py, npn_off; cold decks without: docs/failures.md item 43); pm_ptat, pm_ctat, op_full, op_startup_off and core_loops at 105 C at every corner | met: pm_ptat 81.2-83.4, pm_ctat 87.1-90.5 degrees at 105 C at the three corners; op_full = 1 at all nine conditions; startup_inj_na at most 0.043 nA (fast_hot, 105 C); core_loops met at every corner (durac_core.toml); op_newton still open (pending) |
+| R28 supply current follows the supply and the process | each OTA biased from a cascoded unit copy of the other loop's line (PGX), a VBN start branch switched off once the copy is live; second stage 64 fingers, sized on psr_1mhz at slow_cold (docs/failures.md items 47-50, 54); trim bench prints idd at 3.0, 3.3 and 3.6 V at every corner; own row idd_supply | met: idd 80.6 / 80.7 / 80.9 uA at tt (3.0 / 3.3 / 3.6 V), 70.8 / 71.0 / 71.2 at slow_cold, 88.1 / 88.3 / 88.5 at fast_hot (limit 90; 70 at tt aimed at, missed: 64 fingers hold psr_1mhz at slow_cold) |
+| R29 the 1 MHz ripple rests on undrawn wiring | all five leaves drawn (layout/durac_mirrors.tcl) and extracted; durac_mirrors.toml row mirrors_ripple; every configuration simulates all eight extracted | met: psr_1mhz 2.51 (tt), 2.88 (slow_cold), 1.90 (fast_hot) %/V with every leaf extracted (6.41 %/V at tt on the first drawing of the mirrors: docs/failures.md items 51-54) |
+| R30 a floating test pin kills the output | a 0.14-0.28 uA pull-down on each test pin in durac_test_sense (a sink copied from PGP); the pins bench powers the trimmed macro up with the three test pins open; own row test_pins_open | met: IOUT with the pins open within 1.3e-4 % of IOUT with them driven low at every corner; the open pins rest at picovolts |
+| R31 DNL rows without mismatch, a yield on twelve patterns | rows slope_dnl_mismatch and level_dnl_mismatch over the 20 samples; the model bench prints yield_patterns; `make yield` runs the yield on 60 patterns | level met (0.541 LSB worst, limit 1); slope open: 0.740 LSB worst, 2 of 20 samples over 0.5 (pending, docs/failures.md item 56); the yield's patterns and the 60-pattern run in the datasheet |
+| R35 ISUM and IOUT shielded to the wrong rail | ISUM, IOUT, VB, VB2 drawn over the substrate between VSS guards; the lines (PGP, PGC, VCP, VCL, VBL, VBC, PGL, AS, AR) over VDD wells between VDD guards; durac_top estimates the routes between leaves to both rails as drawn; extracted capacitances read from the extraction | met: ISUM 9.3 fF to VDD (budget 12: slope mirror 1.0, level mirror 6.2, route 2.1), IOUT 2.3 fF (budget 8); mirrors_ripple met at every corner (R29) |
 | S1 level trim accepts a garbled output reading | trim/procedure.py step 3 refuses a missing, non-finite or garbled reading and a neighbour more than 2 % from the gain law; tests/test_trim.py | met (pytest) |
