@@ -244,7 +244,17 @@ DURAC_RAMP_S=1e-3, outside CI): see "Power-up on a slow ramp".
 
 ### Power-up on a slow ramp
 
-RAMP_TABLE
+The start-up bench with a 1 ms supply ramp (DURAC_RAMP_S=1e-3; the run lasts the ramp and 90 us
+more; trimmed codes; bench runs outside CI on this landing's circuits, every leaf extracted, about
+13 min each beside other simulations). "Live from" is the supply, on the ramp, from which IOUT
+stays within 1 % of its end value.
+
+| corner | live from | at | settled after the ramp's end | level at the end against 10 uA | supply current |
+|---|---|---|---|---|---|
+| tt | VDD 1.80 V | 544 us | already (0 us) | -0.20 % | 80.7 uA |
+| slow_cold | VDD 2.04 V | 680 us | already (0 us) | -0.35 % | 70.8 uA |
+
+The model's landing started on such a ramp from VDD 1.85 V at tt.
 
 ### Pins, DNL and area
 

@@ -442,3 +442,9 @@ landing.
    the row gave no value (the bench refused the step, as it must). The planted circuit fault is
    now the slope mirror's gate lines crossed in durac_top (PGC on its PGP port): tempco 3.62 %
    at tt (bench run), which moves the model's slope coefficients (measured against I_C).
+58. **The 1 ms power-up ran over the step's time limit** (start-up bench with DURAC_RAMP_S=1e-3,
+   tt and slow_cold, every leaf extracted, beside other simulations): the 1.09 ms transient at the
+   power-up's 10 ns largest step took over the 600 s that every step was allowed, and the bench
+   refused it. Fix (benches/macro.py): a power-up's allowance grows with the time it simulates
+   (600 s for the plan's 100 us run); both runs then finished in about 12 minutes, live from VDD
+   1.80 V (tt) and 2.04 V (slow_cold).
