@@ -42,7 +42,7 @@ landing.
 | R25 trim bench over its 2-minute budget | one process a step, the temperature grid by `dc temp` inside a step; the bench prints its time | met: 70 s at tt on one core (bench run, extracted core); reread_ppm 0.04-0.05, one mismatch draw in two processes |
 | R26 a PMOS pass cannot pass a VSS-referred VCP | VDD-referred lines; the pins bench prints each cascode gate's on and off levels | pass overdrive 0.55-1.70 V at the corner ends (mirror decks outside signoff); pins bench: each switched gate at its line 3 us after the pin reaches VDD at tt and fast_hot, within 17 mV (SLOPE0) and 74 mV (TEST_EN) at slow_cold, where the pass has the least overdrive |
 | R27 the hot end parked as a kit limit | every deck that solves at 60 C or more marks each npn13G2 of durac_cores off in .control before its first operating point (benches/fixture.py, npn_off; cold decks without: docs/failures.md item 43); pm_ptat, pm_ctat, op_full, op_startup_off and core_loops at 105 C at every corner | met: pm_ptat 81.2-83.4, pm_ctat 87.1-90.5 degrees at 105 C at the three corners; op_full = 1 at all nine conditions; startup_inj_na at most 0.043 nA (fast_hot, 105 C); core_loops met at every corner (durac_core.toml); op_newton still open (pending) |
-| R28 supply current follows the supply and the process | each OTA biased from a cascoded unit copy of the other loop's line (PGX), a VBN start branch switched off once the copy is live; second stage 64 fingers, sized on psr_1mhz at slow_cold (docs/failures.md items 47-50, 54); trim bench prints idd at 3.0, 3.3 and 3.6 V at every corner; own row idd_supply | met: idd 80.6 / 80.7 / 80.9 uA at tt (3.0 / 3.3 / 3.6 V), 70.8 / 71.0 / 71.2 at slow_cold, 88.1 / 88.3 / 88.5 at fast_hot (limit 90; 70 at tt aimed at, missed: 64 fingers hold psr_1mhz at slow_cold) |
+| R28 supply current follows the supply and the process | each OTA biased from a cascoded unit copy of the other loop's line (PGX), a VBN start branch switched off once the copy is live; second stage 64 fingers, sized on psr_1mhz at slow_cold (docs/failures.md items 47-50, 54); trim bench prints idd at 3.0, 3.3 and 3.6 V at every corner; own row idd_supply | met: idd 80.6 / 80.7 / 80.9 uA at tt (3.0 / 3.3 / 3.6 V), 70.8 / 71.0 / 71.2 at slow_cold, 88.1 / 88.3 / 88.5 at fast_hot (limit 90; 70 at tt aimed at, missed: 64 fingers hold psr_1mhz at slow_cold); the OTAs biased before the lines (R15): power-up settled at every corner (14.6-24.0 us) and at both crossings (18.7, 18.1 us, bench runs), and on a 1 ms supply ramp live from VDD 1.80 V (tt) and 2.04 V (slow_cold; bench runs) |
 | R29 the 1 MHz ripple rests on undrawn wiring | all five leaves drawn (layout/durac_mirrors.tcl) and extracted; durac_mirrors.toml row mirrors_ripple; every configuration simulates all eight extracted | met: psr_1mhz 2.51 (tt), 2.88 (slow_cold), 1.90 (fast_hot) %/V with every leaf extracted (6.41 %/V at tt on the first drawing of the mirrors: docs/failures.md items 51-54) |
 | R30 a floating test pin kills the output | a 0.14-0.28 uA pull-down on each test pin in durac_test_sense (a sink copied from PGP); the pins bench powers the trimmed macro up with the three test pins open; own row test_pins_open | met: IOUT with the pins open within 1.3e-4 % of IOUT with them driven low at every corner; the open pins rest at picovolts |
 | R31 DNL rows without mismatch, a yield on twelve patterns | rows slope_dnl_mismatch and level_dnl_mismatch over the 20 samples; the model bench prints yield_patterns; `make yield` runs the yield on 60 patterns | level met (0.541 LSB worst, limit 1); slope open: 0.740 LSB worst, 2 of 20 samples over 0.5 (pending, docs/failures.md item 56); the yield's patterns and the 60-pattern run in the datasheet |
