@@ -75,8 +75,9 @@ docs/layout.png shows the eight leaves (`make picture`).
 The planted faults: ota_inputs_swapped (fails op_balance) and slope_lines_crossed (the slope
 mirror's gate lines crossed in durac_top: fails tempco, and moves the model's slope
 coefficients) in durac.toml; layout_q2_emitter_open (fails LVS) in durac_core.toml. The trim
-bench takes about 108 s at tt on one core (bench run with four other simulations beside it; 117 s
-before the ripple shares were taken from one ac run a cap); the start-up at the crossings and on
+bench takes 105.5 s at tt on one core of an idle machine (`signoff sim signoff/durac.toml trim
+--corner tt`, every leaf extracted; 117 s before the ripple shares were taken from one ac run a
+cap; the power-up alone 28 s); the start-up at the crossings and on
 a 1 ms supply ramp are in docs/crossings.md and the datasheet. `.ci/run` took 1454 s (24.2 min)
 on 8 cores from a clean clone (two 1 ms power-up runs beside it for its first ten minutes), of
 which the sign-off runs 21 min (durac.toml's spec 1197 s): over the 20 minutes aimed at, as the
