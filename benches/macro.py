@@ -156,13 +156,14 @@ class Macro:
                                                 "VTEST NTEST 0 dc 0", nodeset=False))
         return sorted(steps.state_of(steps.read_table(self._path(step, "state"))))
 
-    def power_up(self, codes, vdd, temp, t_stop, tester_v=1.0):
-        """Transient from zero: VDD (and the tester's pin) ramp in T_RAMP; 1 ns first step. Returns
+    def power_up(self, codes, vdd, temp, t_stop, tester_v=1.0, ramp=T_RAMP):
+        """Transient from zero: VDD (and the tester's pin) ramp in `ramp` (the plan's T_RAMP unless
+        a bench asks for a slower one); 1 ns first step. Returns
         the table over time of i(vload), i(vdd), v(vdd) and the named nodes; every node's end
         value seeds the next step."""
         names = self.node_names(codes)
-        supply = f"VDD VDD 0 dc 0 pwl(0 0 {T_RAMP:g} {vdd:g})"
-        tester = f"VTEST NTEST 0 dc 0 pwl(0 0 {T_RAMP:g} {tester_v:g})"
+        supply = f"VDD VDD 0 dc 0 pwl(0 0 {ramp:g} {vdd:g})"
+        tester = f"VTEST NTEST 0 dc 0 pwl(0 0 {ramp:g} {tester_v:g})"
         name = f"s{self.n + 1:02d}_powerup"
         wave = ["i(vload)", "i(vdd)", "v(vdd)"] + [f"v({n})" for n in NAMED]
         body = [f"option temp={temp:g}"]

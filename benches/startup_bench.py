@@ -29,7 +29,6 @@ sys.path.insert(0, os.path.dirname(HERE))
 import fixture  # noqa: E402
 import measure  # noqa: E402
 import steps  # noqa: E402
-import macro  # noqa: E402
 from macro import T_RAMP, UNTRIMMED, main, open_run  # noqa: E402
 from trim import procedure  # noqa: E402
 from trim_bench import T_REF, VDD_NOM, trim_codes  # noqa: E402
@@ -91,15 +90,11 @@ def run():
     print(f"slope_code = {slope.code}")
     print(f"level_code = {level.code}")
     # the procedure's codes, powered up from zero at the corner's supply and temperature, on the
-    # plan's ramp or on DURAC_RAMP_S's (macro.power_up ramps over macro.T_RAMP)
+    # plan's ramp or on DURAC_RAMP_S's
     ramp = ramp_time()
     print(f"ramp_us = {ramp * 1e6:.6g}", flush=True)
-    macro.T_RAMP = ramp
-    try:
-        wave = m.power_up(fixture.pin_levels(slope.code, level.code, "off"), vdd_corner, t_corner,
-                          max(T_STOP, ramp + T_AFTER))
-    finally:
-        macro.T_RAMP = T_RAMP
+    wave = m.power_up(fixture.pin_levels(slope.code, level.code, "off"), vdd_corner, t_corner,
+                      max(T_STOP, ramp + T_AFTER), ramp=ramp)
     figures(wave, "", ramp=ramp, vdd=vdd_corner)
     print(f"# start-up bench: {m.n} ngspice steps, {m.seconds:.1f} s in ngspice, {time.time() - t0:.1f} s in all")
 
