@@ -78,10 +78,10 @@ coefficients) in durac.toml; layout_q2_emitter_open (fails LVS) in durac_core.to
 bench takes 105.5 s at tt on one core of an idle machine (`signoff sim signoff/durac.toml trim
 --corner tt`, every leaf extracted; 117 s before the ripple shares were taken from one ac run a
 cap; the power-up alone 28 s); the start-up at the crossings and on
-a 1 ms supply ramp are in docs/crossings.md and the datasheet. `.ci/run` took 1454 s (24.2 min)
-on 8 cores from a clean clone (two 1 ms power-up runs beside it for its first ten minutes), of
-which the sign-off runs 21 min (durac.toml's spec 1197 s): over the 20 minutes aimed at, as the
-trim bench is over its 90 s.
+a 1 ms supply ramp are in docs/crossings.md and the datasheet. `.ci/run` took 1428 s (23.8 min)
+on 8 cores of an otherwise idle machine from a clean clone of f7bd2e7 (1454 s on 7b1444e with two
+1 ms power-up runs beside it for ten minutes): over the 20 minutes aimed at, as the trim bench is
+over its 90 s.
 
 ## Pins (durac_top)
 
