@@ -242,6 +242,8 @@ set LM_C_RC {8 40} ;# cascode array
 set LM_CF_W 26.0 ;# CF (ISUM to VSS) as 4 MIMs of this side in a row (52 um square in the schematic;
                   ;# a metal5 plate wider than 30 um both ways needs slits, Slt.c.M5)
 set LM_CVL_W 16.0 ;# CVL MIM side (VCL to VDD)
+set LM_CPB_W 26.0 ;# CPB (PGL to VDD) as 3 x 3 MIMs of this side, right of the drivers' rows
+set LM_CPB_XY {160.0 100.0} ;# its lower left corner: the rows below y 290 end left of x 143
 set LM_CBL_W 26.0 ;# CBL as 2 MIMs of this side (VBL to VDD)
 set LM_C_GUARD 1 ;# guard tracks on VCL between the unit-to-cascode tracks of the cascode array
 set LM_U_GUARD 1 ;# and of the unit array
@@ -466,7 +468,7 @@ proc durac_slope_mirror {} {
 # MSI and MST, the decode's and the drivers' PMOS rows, the bias PMOS, the cascode array, the
 # unit array.
 proc durac_level_mirror {} {
-    global LM_UNIT_L LM_CASC_L LM_U_RC LM_C_RC LM_CF_W LM_CVL_W LM_CBL_W
+    global LM_UNIT_L LM_CASC_L LM_U_RC LM_C_RC LM_CF_W LM_CVL_W LM_CBL_W LM_CPB_W LM_CPB_XY
     cellname create durac_level_mirror; load durac_level_mirror
     set ports {VDD VSS ISUM LEVEL0 LEVEL1 LEVEL2 LEVEL3 LEVEL4 LEVEL5 LEVEL6 LEVEL7 TEST_EN TEST_SEL1 IOUT ITEST}
     set wl {VDD VCL VBL PGL AR NB NCT XL NF GI GT}
@@ -521,6 +523,13 @@ proc durac_level_mirror {} {
     lassign [mim lmcvl $LM_CVL_W 1 1 [expr {$xc + 4.0}] [expr {$yc + 8.0}] VDD VCL 3.0 1] x1 yc
     lassign [mim lmcbl $LM_CBL_W 2 1 [expr {$xc + 4.0}] [expr {$yc + 8.0}] VDD VBL 3.0 1] x1 yc
     set y [expr {max($y, $yc + 3.0)}]
+    # the PGL bypass CPB in the free space right of the drivers' and decode's rows, above CBL:
+    # PGL the top plate, inside VDD rings on metal5 and TopMetal1, its metal5 lead between VDD
+    # lines (the guard, as the Miller caps'), so the VDD bottom plate lies between PGL and the
+    # substrate; as the bottom plate over a well PGL took 11 fF more to VSS from the plate's edge
+    # fringe (Magic takes it out to 8 um, well or no well under it), now 2 fF
+    lassign $LM_CPB_XY xp yp
+    mim lmcpb $LM_CPB_W 3 3 $xp $yp PGL VDD 3.0 0 1
     # the common gates: IOUT and ITEST (the inner stripes) lowest over the substrate between VSS
     # guards, then AR over the well; their gates GI, GT between VDD guards
     set y [mosrow pmos $x0 $y {{lmsi 2 0.5 2 AR GI IOUT} {lmst 2 0.5 2 AR GT ITEST}} VDD 1.0 2.0 \
