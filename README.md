@@ -44,12 +44,12 @@ the runs named; signoff/pending lists every row not met, with its reason.
 | tempco, -40..105 C | 1.0 % | 0.382 % (fast_hot); tt 0.344, slow_cold 0.351 | trim bench |
 | tempco_mismatch | 1.0 % | 0.417 % (sample 14); 0.316..0.417 % | trim bench |
 | line_reg, 3.0..3.6 V | 0.5 % | 0.156 % (fast_hot); tt 0.041, slow_cold 0.011 | trim bench |
-| psr_1mhz | 3 %/V | 2.88 %/V (slow_cold); tt 2.51, fast_hot 1.90 | trim bench |
-| mirrors_ripple (durac_mirrors.toml): psr_1mhz with the five leaves drawn | 3 %/V | 2.88 %/V (slow_cold); tt 2.51, fast_hot 1.90 | trim bench |
-| psr_20mhz (stretch) | 3 %/V | 3.44 %/V (slow_cold); tt 3.13, fast_hot 2.58; missed | trim bench |
+| psr_1mhz and psr_1mhz_ends: each process at its corner's own supply and temperature and at 3.0 and 3.6 V at -40 and 105 C, the worst of these points | 3 %/V | 2.66 %/V (fast_hot's process, -40 C, 3.0 V); tt 2.48 (-40 C, 3.0 V), slow_cold 2.37 (-40 C, 3.6 V) | trim bench |
+| mirrors_ripple (durac_mirrors.toml): psr_1mhz with the five leaves drawn, each corner's own supply and temperature | 3 %/V | 2.34 %/V (slow_cold); tt 2.06, fast_hot 1.56 | trim bench |
+| psr_20mhz and psr_20mhz_ends (stretch), the worst of the same points | 3 %/V | 3.82 %/V (tt, -40 C, 3.6 V); slow_cold 3.58 (-40 C, 3.6 V), fast_hot's process 3.75 (-40 C, 3.6 V); missed | trim bench |
 | pm_ptat, pm_ctat at -40 and 105 C | 55 deg | PTAT 79.7-83.4, CTAT 84.8-90.5 deg over the six runs | loop bench |
 | core_loops (durac_core.toml) | 55 deg | pm_min 79.7 deg (fast_hot, -40 C) | loop bench |
-| settle after a 10 us ramp | 30 us | 23.96 us (slow_cold); tt 17.08, fast_hot 14.56 | start-up bench, trimmed codes |
+| settle after a 10 us ramp | 30 us | 26.33 us (slow_cold); tt 18.94, fast_hot 16.40 | start-up bench, trimmed codes |
 | startup_level | ±2.0 % | -0.38 % (fast_hot); tt -0.20, slow_cold -0.30 | start-up bench |
 | idd, trimmed, test off, tt | 90 uA | 80.7 uA | start-up bench, tt |
 | idd_supply: idd at 3.0 / 3.3 / 3.6 V, corner temperature | 90 uA | fast_hot 88.1 / 88.3 / 88.5; tt 80.6 / 80.7 / 80.9; slow_cold 70.8 / 71.0 / 71.2 uA | trim bench |
@@ -74,14 +74,17 @@ docs/layout.png shows the eight leaves (`make picture`).
 
 The planted faults: ota_inputs_swapped (fails op_balance) and slope_lines_crossed (the slope
 mirror's gate lines crossed in durac_top: fails tempco, and moves the model's slope
-coefficients) in durac.toml; layout_q2_emitter_open (fails LVS) in durac_core.toml. The trim
-bench takes 105.5 s at tt on one core of an idle machine (`signoff sim signoff/durac.toml trim
---corner tt`, every leaf extracted; 117 s before the ripple shares were taken from one ac run a
-cap; the power-up alone 28 s); the start-up at the crossings and on
-a 1 ms supply ramp are in docs/crossings.md and the datasheet. `.ci/run` took 1428 s (23.8 min)
-on 8 cores of an otherwise idle machine from a clean clone of f7bd2e7 (1454 s on 7b1444e with two
-1 ms power-up runs beside it for ten minutes): over the 20 minutes aimed at, as the trim bench is
-over its 90 s.
+coefficients) in durac.toml; layout_q2_emitter_open (fails LVS) in durac_core.toml. The start-up
+at the crossings and on a 1 ms supply ramp are in docs/crossings.md and the datasheet.
+
+Times. `.ci/run` took 3811 s (63.5 min) from a clean clone of 7120a2d, over the 30 minutes aimed
+at: this machine runs one ngspice process about 2.7 times slower than the one on which the last
+landing's 1428 s was measured (the trim bench's power-up step 70-84 s against 28 s, five runs side
+by side on 8 cores), and rows psr_1mhz_ends and psr_20mhz_ends add twelve whole trim bench runs
+(each supply and temperature end of each corner: 50.6 of the run's 384 ngspice-minutes). The trim
+bench at tt took 263 s here beside its four end runs and, for its last minutes, two start-up runs
+(`signoff sim signoff/durac.toml trim --corner tt --samples 0`, each run on its own core); it took
+105.5 s on one core of an idle machine on f7bd2e7, against a target of 90 s.
 
 ## Pins (durac_top)
 
@@ -96,7 +99,7 @@ over its 90 s.
 
 ## The two commands
 
-    make demo     # the main job: netlists, the eight leaves' layouts and extracted views, then the trim bench at tt (codes and figures)
+    make demo     # the main job: netlists, the eight leaves' layouts and extracted views, then the trim bench at tt (codes and figures) and at tt's four supply and temperature ends (the ripple rows)
     make check    # the tests: pytest, `signoff run` on every configuration in signoff/, then signoff/pending
 
 Both install the pinned Python packages they import (numpy, scipy, pytest, klayout, matplotlib) and build the

@@ -22,7 +22,7 @@ named with the run that made it. Results are in "Results by view"; the plots are
 | start-up (durac_startup) | senses each gate line and pulls it live while the generators are dead; lets go after start; its supply-fed reference VBN gives the OTAs their start bias |
 | cascode bias (durac_cascode_bias) | VCP, about 1.2 V below VDD, from a PMOS diode stack sunk by a copy of I_PTAT |
 | slope mirror (durac_slope_mirror) | ISUM = I_PTAT + SLOPE/64 x I_CTAT, cascoded, 7 bits |
-| level mirror (durac_level_mirror) | IOUT = ISUM x (128 + LEVEL)/256, cascoded, 8 bits; in test mode 1x the output array is steered from IOUT to ITEST |
+| level mirror (durac_level_mirror) | IOUT = ISUM x (128 + LEVEL)/256, cascoded, 8 bits; its diode line PGL bypassed to VDD (9.1 pF) so that supply ripple reaching it is filtered at 1 MHz; in test mode 1x the output array is steered from IOUT to ITEST |
 | test sense (durac_test_sense) | copies of I_PTAT and I_CTAT switched to ITEST; a weak pull-down on each test pin |
 
 Each generator's PMOS gate lines follow the supply at high frequency (the OTA's Miller cap returns
@@ -188,11 +188,18 @@ the procedure on its own ITEST readings; 3.3 V unless stated.
 | output at 27 C, error from 10 uA | ±0.5 % | -0.199 % | +0.007 % | +0.004 % |
 | deviation over -40..105 C from the 27 C value | 1.0 % | 0.344 % | 0.351 % | 0.382 % |
 | line, 3.0..3.6 V at the corner's temperature | 0.5 % | 0.041 % | 0.011 % | 0.156 % |
-| supply ripple at 1 MHz | 3 %/V | 2.51 %/V | 2.88 %/V | 1.90 %/V |
-| supply ripple at 20 MHz (stretch, missed) | 3 %/V | 3.13 %/V | 3.44 %/V | 2.58 %/V |
+| supply ripple at 1 MHz, the corner's supply and temperature | 3 %/V | 2.06 %/V | 2.34 %/V | 1.56 %/V |
+| supply ripple at 1 MHz, worst of the corner's point and 3.0 and 3.6 V at -40 and 105 C | 3 %/V | 2.48 %/V (-40 C, 3.0 V) | 2.37 %/V (-40 C, 3.6 V) | 2.66 %/V (-40 C, 3.0 V) |
+| supply ripple at 20 MHz (stretch, missed), the corner's supply and temperature | 3 %/V | 3.17 %/V | 3.52 %/V | 2.63 %/V |
+| supply ripple at 20 MHz (stretch, missed), worst of the same points | 3 %/V | 3.82 %/V (-40 C, 3.6 V) | 3.58 %/V (-40 C, 3.6 V) | 3.75 %/V (-40 C, 3.6 V) |
 | gate lines' ripple against VDD at 1 MHz, PGP / PGC | | 0.87 / 0.71 mV/V | 1.23 / 0.73 mV/V | 1.87 / 1.75 mV/V |
 | codes (slope, level) | | 78, 93 | 79, 112 | 77, 74 |
 | ITEST reading against the load's current | | 5e-6 % | 3e-6 % | 3e-6 % |
+
+The ripple rows at the supply and temperature ends keep each corner's process, resistors, capacitors
+and npn13G2 (rows psr_1mhz_ends and psr_20mhz_ends): the fast process is worst cold, where its own
+corner (105 C) does not take it. Each end is a whole trim bench run: trimmed at 27 C and 3.3 V,
+then the ripple at the end's supply and temperature.
 
 20 tt mismatch samples, each trimmed: output at 27 C -0.265..+0.185 % (limit ±0.5 %), deviation
 over -40..105 C 0.316..0.417 % (limit 1.0 %).
@@ -233,7 +240,7 @@ of the model's landing). A test pin driven high adds its pull-down, 0.14-0.28 uA
 |---|---|---|---|---|
 | phase margin PTAT / CTAT loop, -40 C | 55 deg | 81.3 / 87.7 deg | 82.5 / 90.1 deg | 79.7 / 84.8 deg |
 | phase margin PTAT / CTAT loop, 105 C | 55 deg | 82.5 / 89.0 deg | 83.4 / 90.5 deg | 81.2 / 87.1 deg |
-| settling after a 10 us supply ramp (trimmed codes) | 30 us | 17.08 us | 23.96 us | 14.56 us |
+| settling after a 10 us supply ramp (trimmed codes) | 30 us | 18.94 us | 26.33 us | 16.40 us |
 | level after the ramp against 10 uA | ±2.0 % | -0.20 % | -0.30 % | -0.38 % |
 | OTA input differences in the operating point, worst of -40, 27, 105 C | 1 mV | 0.25 mV | 0.18 mV | 0.50 mV |
 | start-up injection into the lines, live, worst of three temperatures | 1 nA | 0.018 nA | 0.008 nA | 0.043 nA |
@@ -245,8 +252,9 @@ DURAC_RAMP_S=1e-3, outside CI): see "Power-up on a slow ramp".
 ### Power-up on a slow ramp
 
 The start-up bench with a 1 ms supply ramp (DURAC_RAMP_S=1e-3; the run lasts the ramp and 90 us
-more; trimmed codes; bench runs outside CI on this landing's circuits, every leaf extracted, about
-13 min each beside other simulations). "Live from" is the supply, on the ramp, from which IOUT
+more; trimmed codes; bench runs outside CI on f7bd2e7, before the level mirror's PGL bypass, every
+leaf extracted, about 13 min each beside other simulations; not run again with the bypass, which
+added 1.9-2.4 us to the 10 us ramp's settling at the three corners). "Live from" is the supply, on the ramp, from which IOUT
 stays within 1 % of its end value.
 
 | corner | live from | at | settled after the ramp's end | level at the end against 10 uA | supply current |

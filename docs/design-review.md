@@ -2,9 +2,9 @@
 
 The findings of the design reviews ("Durac: design review of the plan": R1-R12 on the plan,
 R13-R21 on the first circuit, R22-R26 on its repairs, R27-R31 on the signed-off macro, R35 on the
-plan of the drawn macro) and the case of a second review of the plan (S1), each with the test or
-run that answers it in this project and its result. Rows R1-R26 and S1 give their result at the
-landing of the model; rows R27-R31 and R35 at the landing of the drawn macro, from its sign-off
+plan of the drawn macro), the case of a second review of the plan (S1) and a condition that the
+corners left out (W1, result at this landing), each with the test or run that answers it in this
+project and its result. Rows R1-R26 and S1 give their result at the landing of the model; rows R27-R31 and R35 at the landing of the drawn macro, from its sign-off
 run (`make check` in .ci/run on a clean clone: every leaf drawn and extracted).
 "Open" means that the test or run exists and does not pass yet, or has not been run; the reason
 is given. Unless a row says otherwise, figures come from the sign-off run of this landing
@@ -47,4 +47,5 @@ landing.
 | R30 a floating test pin kills the output | a 0.14-0.28 uA pull-down on each test pin in durac_test_sense (a sink copied from PGP); the pins bench powers the trimmed macro up with the three test pins open; own row test_pins_open | met: IOUT with the pins open within 1.3e-4 % of IOUT with them driven low at every corner; the open pins rest at picovolts |
 | R31 DNL rows without mismatch, a yield on twelve patterns | rows slope_dnl_mismatch and level_dnl_mismatch over the 20 samples; the model bench prints yield_patterns; `make yield` runs the yield on 60 patterns | level met (0.541 LSB worst, limit 1); slope open: 0.740 LSB worst, 2 of 20 samples over 0.5 (pending, docs/failures.md item 56); the yield's patterns and the 60-pattern run in the datasheet |
 | R35 ISUM and IOUT shielded to the wrong rail | ISUM, IOUT, VB, VB2 drawn over the substrate between VSS guards; the lines (PGP, PGC, VCP, VCL, VBL, VBC, PGL, AS, AR) over VDD wells between VDD guards; durac_top estimates the routes between leaves to both rails as drawn; extracted capacitances read from the extraction | met: ISUM 9.3 fF to VDD (budget 12: slope mirror 1.0, level mirror 6.2, route 2.1), IOUT 2.3 fF (budget 8); mirrors_ripple met at every corner (R29) |
+| W1 1 MHz ripple judged at each corner's own point only | row psr_1mhz_ends (3.0/3.6 V, -40/105 C, every process); CPB, 9.1 pF PGL bypass (failures item 59) | met: 2.66 %/V worst (fast, -40 C, 3.0 V) |
 | S1 level trim accepts a garbled output reading | trim/procedure.py step 3 refuses a missing, non-finite or garbled reading and a neighbour more than 2 % from the gain law; tests/test_trim.py | met (pytest) |

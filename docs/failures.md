@@ -448,3 +448,33 @@ landing.
    refused it. Fix (benches/macro.py): a power-up's allowance grows with the time it simulates
    (600 s for the plan's 100 us run); both runs then finished in about 12 minutes, live from VDD
    1.80 V (tt) and 2.04 V (slow_cold).
+59. **The 1 MHz ripple at the fast process, cold: 3.08 %/V** (trim bench at fast_hot's process,
+   res, cap and hbt with -40 C and 3.0 V, every leaf extracted; 3.05 %/V at 3.6 V; limit 3). The
+   fast process's ripple grows as it gets cold (1.94 %/V at 105 C and 2.61 at 27 C, both 3.0 V);
+   tt at -40 C, 3.0 V gave 2.95. The corners had taken the ripple at their own supply and
+   temperature alone, so the fast process was judged hot, where it is lowest; row psr_1mhz_ends
+   now takes every process at both supply ends and both temperature ends. Cause: the level
+   mirror's diode line PGL filters little at 1 MHz there (a current injected at PGL reaches IOUT
+   at 0.57 A/A and -68 degrees at 1.1 MHz, against 0.79 at DC), and faster, colder devices filter
+   less, so what reaches PGL passes nearly whole. What-if runs on the trim bench's ripple deck at that condition (each source held
+   to its rail by 1 uF for ac, or an ideal capacitor added): the ISUM path 0.72 %/V of the total
+   as a phasor, PGL's 30 fF to VSS in the extraction 1.14 %/V (item 53), the level mirror's
+   other lines about 1.2 %/V (VBL the largest); CF 4 -> 8 pF 2.97 %/V, 4 -> 12 pF 2.87; a PGL
+   bypass to VDD of 5, 10, 15 pF 2.78, 2.51, 2.27 (20 MHz 3.58 -> 3.65, 3.70, 3.73), which lowered
+   tt and slow_cold at -40 C and the fast process at 27 and 105 C by 0.25-0.6 %/V too. The
+   start-up bench at slow_cold with 9.1 and 18.3 pF added on PGL (edited extracted view) settled
+   at 26.3 and 28.6 us (23.96 before): in the power-up PGL and VCL come down only as the ISUM
+   copy pulls them (IOUT appears about 28 us after the start), about 0.26 us a pF. Fix
+   (durac_level_mirror): CPB, 9.1 pF from PGL to VDD as 3 x 3 26 um MIMs. Drawn first as the
+   bottom plate over a VDD well (as CVL and CBL), PGL took 11.3 fF more to VSS from the plate's
+   edge fringe, which Magic takes out to 8 um whatever lies under it: 2.96 %/V at the fast
+   process, -40 C, 3.0 V (bench run; 2.60 with that 11.3 fF cancelled in the deck); a well 9 um
+   beyond the plate still left 7.3 fF. Drawn with PGL as the top plate inside VDD guard rings
+   (the Miller caps' drawing), so that the VDD bottom plate lies between PGL and the substrate:
+   1.9 fF more, 2.66 %/V there (bench run), settling at slow_cold 26.33 us (bench run). Sign-off
+   run of the fix (`.ci/run` on a clean clone): psr_1mhz_ends worst 2.66 %/V (fast process, -40 C,
+   3.0 V), tt 2.48 and slow_cold 2.37 at -40 C, every 105 C point 1.55-1.60; at the corners'
+   own points 2.06 (tt), 2.34 (slow_cold), 1.56 (fast_hot), against 2.51, 2.88, 1.90 before;
+   psr_20mhz (stretch) at the corners' points 3.17, 3.52, 2.63 against 3.13, 3.44, 2.58 (at most
+   2.4 % worse), worst of the ends 3.82 (tt, -40 C, 3.6 V); settle 18.94, 26.33, 16.40 us against
+   17.08, 23.96, 14.56; slope_dnl_mismatch 0.740 LSB as before.
