@@ -10,18 +10,20 @@ crossing's supply and temperature.
 
 ## The drawn macro (every leaf extracted)
 
-Start-up bench, trimmed codes, on the commit that closed the drawn macro (the circuit of its
-sign-off run):
+Start-up bench, trimmed codes, on 7120a2d (the level mirror's PGL bypass CPB in; bench runs of
+`signoff sim benches/crossings.toml startup`); in brackets the run on the commit that closed the
+drawn macro, before CPB:
 
 | figure | ss_cross | ff_cross | limit |
 |---|---|---|---|
 | slope, level codes | 81, 65 | 76, 121 | within 1..126, 0..255 |
-| settle_us after the 10 us ramp | 18.66 | 18.10 | 30 |
+| settle_us after the 10 us ramp | 19.84 (18.66) | 20.52 (18.10) | 30 |
 | iout_end_err_pct | -0.214 % | -0.386 % | ±2 % |
 | idd_ua (trimmed, less IOUT) | 87.25 | 72.83 | 90 |
-| untrimmed power-up: output error, settle | +14.53 %, 18.93 us | -7.61 %, 18.34 us | — |
+| untrimmed power-up: output error, settle | +14.53 %, 20.71 us (18.93) | -7.61 %, 20.32 us (18.34) | — |
 
-The other benches were not rerun at the crossings on the drawn macro. With the repaired OTA
+The other benches were not rerun at the crossings on the drawn macro; the 1 MHz ripple at the
+supply and temperature ends of the three corners is in signoff (row psr_1mhz_ends). With the repaired OTA
 (design review R28) and the other five leaves as schematics, the trim bench gave psr_1mhz 2.30
 (ss_cross) and 1.59 (ff_cross) %/V and idd 82.8-83.2 and 70.4-70.7 uA over 3.0-3.6 V (runs on the
 repair's own branch before the mirrors were drawn: ff_cross through the bench, ss_cross through a

@@ -245,8 +245,8 @@ of the model's landing). A test pin driven high adds its pull-down, 0.14-0.28 uA
 | OTA input differences in the operating point, worst of -40, 27, 105 C | 1 mV | 0.25 mV | 0.18 mV | 0.50 mV |
 | start-up injection into the lines, live, worst of three temperatures | 1 nA | 0.018 nA | 0.008 nA | 0.043 nA |
 
-At the crossings (docs/crossings.md, start-up bench outside CI): settle 18.66 us (ss_cross) and
-18.10 us (ff_cross), level -0.21 % and -0.39 %. On a 1 ms supply ramp (start-up bench with
+At the crossings (docs/crossings.md, start-up bench outside CI): settle 19.84 us (ss_cross) and
+20.52 us (ff_cross), level -0.21 % and -0.39 %. On a 1 ms supply ramp (start-up bench with
 DURAC_RAMP_S=1e-3, outside CI): see "Power-up on a slow ramp".
 
 ### Power-up on a slow ramp
