@@ -77,8 +77,8 @@ mirror's gate lines crossed in durac_top: fails tempco, and moves the model's sl
 coefficients) in durac.toml; layout_q2_emitter_open (fails LVS) in durac_core.toml. The start-up
 at the crossings and on a 1 ms supply ramp are in docs/crossings.md and the datasheet.
 
-Times. `.ci/run` took 3811 s (63.5 min) from a clean clone of 7120a2d, over the 30 minutes aimed
-at: this machine runs one ngspice process about 2.7 times slower than the one on which the last
+Times. `.ci/run` took 3722 s (62.0 min) from a clean clone of d97be9d with an empty HOME (3811 s
+on 7120a2d, the same figures), over the 30 minutes aimed at: this machine runs one ngspice process about 2.7 times slower than the one on which the last
 landing's 1428 s was measured (the trim bench's power-up step 70-84 s against 28 s, five runs side
 by side on 8 cores), and rows psr_1mhz_ends and psr_20mhz_ends add twelve whole trim bench runs
 (each supply and temperature end of each corner: 50.6 of the run's 384 ngspice-minutes). The trim
